@@ -14,9 +14,9 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNERS := $(shell awk '/^\[\[corner\]\]/ { inside = 1; next } /^\[/ { inside = 0 } inside && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(LIMITS) 2>/dev/null)
 
 .DEFAULT_GOAL := all
-.PHONY: all va venv write bench unit test signoff plots clean kit-check corner-check
+.PHONY: all va venv layout layout-plot crossings write bench unit test signoff plots clean kit-check corner-check
 
-all: va rtl venv
+all: va rtl venv layout
 
 include mk/rtl.mk
 
@@ -27,6 +27,15 @@ build/va/fginject.osdi: va/fginject.va
 	$(OPENVAF) $< -o $@
 
 venv: $(VENV)/ready
+
+# Drawn core: build/layout/{ota,comparator,bias}.gds, never committed
+BLOCKS := ota comparator bias
+LAYOUT_GDS := $(BLOCKS:%=build/layout/%.gds)
+
+layout: $(LAYOUT_GDS)
+
+build/layout/%.gds: layout/%.py layout/devices.py layout/core.py $(VENV)/ready
+	$(PYTHON) -m layout.core $*
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -55,14 +64,26 @@ unit: venv
 
 test: all unit rtl-test signoff
 
+# Every configuration in signoff/, each whole
 signoff: all
-	signoff run $(CONFIG)
+	status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
 
 # Writes doc/figures/*.png, which are committed with this generator
-plots: all
+plots: all layout-plot
 	signoff sim $(CONFIG) program --corner tt --samples 0
 	signoff sim $(CONFIG) loop_ac --corner tt --at temp=27
 	$(PYTHON) -m measure.plots doc/figures
+
+# The drawn core, rendered from the built GDS
+layout-plot: layout
+	$(PYTHON) -m layout.render doc/figures/core_layout.png
+
+# Each block's shortest bench at the crossed corners, outside CI
+crossings: all
+	sweeps/crossings.sh
 
 clean:
 	rm -rf build

@@ -1,24 +1,30 @@
 ota_ac: OTA open loop into 2 pF at the programming input common mode
 
-* The OTA runs on the bias block's current and vsref, as in the macro. The DC
-* path from out to inn holds out near 1.05 V, with its corner far below the
-* sweep, so the sweep reads the open-loop gain from inp.
+* The OTA alone. Its bias current and vsref come from bench sources that stand
+* in for the bias block's outputs. The DC path from out to inn holds out near
+* 1.05 V, with its corner far below the sweep, so the sweep reads the
+* open-loop gain from inp.
 
 .include ../spice/ota.spice
-.include ../spice/bias.spice
 
 xdut inp inn out ibias pd vdd 0 ota
-xbias pd ibias comp_ibias srcbus cm vdd 0 bias
 
 vdd vdd 0 {vdd}
 vpd pd 0 0
 
-* Bias outputs loaded as in use: the comparator's diode and srcbus
-xcomp_diode comp_ibias comp_ibias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
-vsrcbus srcbus 0 0.45
+* ibias sink, the low end of the bias block's output
+* The bias block gives 7.4 uA at ss_cold and 10 uA at tt from two 4/4 NMOS
+* units, whose output resistance is about 3 Mohm.
+iib ibias 0 7u
+rib ibias 0 3meg
 
+* vsref through the divider's source resistance
+* The divider measures about 92 kohm from vsref at every corner.
+vsref sref 0 0.45
+rsref sref cm 92k
 vinp inp cm dc 0 ac 1
 
+* DC-only feedback to inn
 efb fb 0 vol='v(cm) + v(out) - 1.05'
 rfb fb inn 1meg
 cfb inn 0 1
@@ -27,9 +33,9 @@ cl out 0 2p
 
 .control
 op
-let ota_and_bias_ua = -i(vdd)*1e6
+let supply_ua = -i(vdd)*1e6
 let out_dc_v = v(out)
-print ota_and_bias_ua
+print supply_ua
 print out_dc_v
 ac dec 40 1 10g
 let gdb = vdb(out)

@@ -4,7 +4,7 @@ alyinject program bench: cell 2 to 0.9 V, cell 5 to 1.2 V, then both read
 .include references.spice
 
 * Control-gate read level, 1 mV up at the end to show the read sensitivity
-Vcg_read vcg_read_source 0 PWL(0 1.5 83u 1.5 83.1u 1.501)
+Vcg_read vcg_read_source 0 PWL(0 1.5 98u 1.5 98.1u 1.501)
 Rcg_read vcg_read_source vcg_read 100
 .include sequencer_io.spice
 
@@ -14,7 +14,7 @@ Vdut vdd vdd_dut 0
 Vvneg vneg 0 {vneg}
 
 * Target, stepping to 1.2 V between the writes
-Vtarg vtarg_source 0 PWL(0 0.9 41u 0.9 42u 1.2)
+Vtarg vtarg_source 0 PWL(0 0.9 51u 0.9 52u 1.2)
 Rtarg vtarg_source vtarg 1k
 
 * 10 MHz clock and the host's controls, 2 ns edges through 50 ohm
@@ -22,16 +22,18 @@ Vclk clk_source 0 PULSE(0 {vdd} 50n 2n 2n 48n 100n)
 Rclk clk_source clk 50
 Vrst_n rst_n_source 0 PWL(0 0 300n 0 302n {vdd})
 Rrst_n rst_n_source rst_n 50
-Vstart start_source 0 PWL(0 0 520n 0 522n {vdd} 620n {vdd} 622n 0 42520n 0 42522n {vdd} 42620n {vdd} 42622n 0)
+Vstart start_source 0 PWL(0 0 520n 0 522n {vdd} 620n {vdd} 622n 0 52520n 0 52522n {vdd} 52620n {vdd} 52622n 0)
 Rstart start_source start 50
 Vrewrite rewrite 0 0
 
-* Cell 2 (010), then cell 5 (101) from 42 us
-Va0 a0_source 0 PWL(0 0 42000n 0 42002n {vdd})
+* Cell 2 (010), then cell 5 (101) from 52 us. Each write has about 40 us from
+* its preset to the next event, 1.3 times the 30.5 us that 40 mV takes at the
+* slowest ramp (1.31 V/ms, ss_cold).
+Va0 a0_source 0 PWL(0 0 52000n 0 52002n {vdd})
 Ra0 a0_source a0 50
-Va1 a1_source 0 PWL(0 {vdd} 42000n {vdd} 42002n 0)
+Va1 a1_source 0 PWL(0 {vdd} 52000n {vdd} 52002n 0)
 Ra1 a1_source a1 50
-Va2 a2_source 0 PWL(0 0 42000n 0 42002n {vdd})
+Va2 a2_source 0 PWL(0 0 52000n 0 52002n {vdd})
 Ra2 a2_source a2 50
 
 Xdut vdd_dut 0 vneg vtarg vcg_read vread iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
@@ -57,12 +59,12 @@ save v(xdut.cgbus) v(vtarg) v(stopped) v(inj_en) v(sel2) v(sel5) v(qmon2) v(qmon
 alter n.xdut.xcolumn.xcell2.ninj vstore = -1.30
 alter n.xdut.xcolumn.xcell5.ninj vstore = -1.60
 
-* Each write is armed at 2.75 us and 44.75 us. 0.6 us later the bench presets
+* Each write is armed at 2.75 us and 54.75 us. 0.6 us later the bench presets
 * the cell's charge so that V_cg sits 40 mV below target at injection bias:
 * it reads the gate voltage that the loop holds, and lowers the retention
 * resistance for 1 us so that the stored charge moves to that value.
 stop when time > 3.35u
-tran 50n 85u
+tran 50n 100u
 let gate = v(xdut.xcolumn.xcell2.fg)
 let store = gate[length(gate) - 1] - (0.9 - 0.040)
 alter n.xdut.xcolumn.xcell2.ninj vstore = $&store
@@ -72,14 +74,14 @@ stop when time > 4.35u
 resume
 alter n.xdut.xcolumn.xcell2.ninj rleak = 1e15
 delete all
-stop when time > 45.35u
+stop when time > 55.35u
 resume
 let gate = v(xdut.xcolumn.xcell5.fg)
 let store = gate[length(gate) - 1] - (1.2 - 0.040)
 alter n.xdut.xcolumn.xcell5.ninj vstore = $&store
 alter n.xdut.xcolumn.xcell5.ninj rleak = 3e5
 delete all
-stop when time > 46.35u
+stop when time > 56.35u
 resume
 alter n.xdut.xcolumn.xcell5.ninj rleak = 1e15
 delete all

@@ -22,16 +22,23 @@ Vlow low_source 0 0
 Rlow low_source low 1k
 Rinj_en low_source inj_en 1k
 
-Xdut vdd 0 vneg vtarg vcg_read vread iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
-+ qmon0 qmon1 qmon2 qmon3 qmon4 qmon5 qmon6 qmon7 pd low low sel2 low low low low low inj_en stopped alyinject
+* The macro as in alyinject, with an ammeter in the OTA's bias wire
+Xbias pd ota_ibias comp_ibias srcbus vsref vdd 0 bias
+Vota_ibias ota_ibias ota_ibias_in 0
+Xota vsref srcbus cgbus ota_ibias_in pd vdd 0 ota
+Xcomp cgbus vtarg comp comp_ibias pd vdd 0 comparator
+Xstop inj_en comp stopped drive drive_b vdd 0 vneg level_shifter
+Xdrain drive drive_b drn vdd 0 vneg drain_switch
+Xcolumn cgbus vcg_read srcbus drn vread iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
++ qmon0 qmon1 qmon2 qmon3 qmon4 qmon5 qmon6 qmon7 low low sel2 low low low low low vdd 0 column
 Cstopped stopped 0 20f
 
 .control
-alter n.xdut.xcolumn.xcell2.ninj vstore = -1.7
-save v(vdd) v(pd) v(xdut.cgbus) v(xdut.comp) v(stopped) @m.xdut.xota.xmpd.msky130_fd_pr__pfet_01v8[id]
+alter n.xcolumn.xcell2.ninj vstore = -1.7
+save v(vdd) v(pd) v(cgbus) v(comp) v(stopped) i(vota_ibias)
 tran 2n 8u
-let bias_current = abs(@m.xdut.xota.xmpd.msky130_fd_pr__pfet_01v8[id])
-let cgbus = v(xdut.cgbus)
+let bias_current = abs(i(vota_ibias))
+let cgbus = v(cgbus)
 let supply = v(vdd)
 let half = supply[0] / 2
 meas tran release when v(pd) = $&half fall = 1
@@ -43,9 +50,9 @@ meas tran ota_reached when settle_error = 1e-3 fall = last
 
 * comp must be low here, since V_cg settles below the target; it is valid
 * from the last instant it was high, or from release if it never was
-let comp_high = v(xdut.comp) > half
+let comp_high = v(comp) > half
 let comp_last_high = vecmax(time * comp_high)
-meas tran comp_final find v(xdut.comp) at = 7.9u
+meas tran comp_final find v(comp) at = 7.9u
 let bias_start_us = (bias_reached - release) * 1e6
 let ota_settle_us = (ota_reached - release) * 1e6
 let comp_valid_us = 0

@@ -67,7 +67,9 @@ Pins
      - arms injection, and clears the stop latch when low
    * - stopped
      - digital out
-     - stop latch, set by the comparator and held until inj_en falls
+     - stop latch, set by the comparator and held while inj_en is high.
+       While inj_en is low it follows comp, so it pulses for about 5 ns as
+       cgbus rises at wake
 
 The sequencer (rtl/sequencer.sv) runs these pins from a start request. It adds
 ``rewrite`` (in), and ``busy``, ``done``, ``at_target``, ``timeout`` and

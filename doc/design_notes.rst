@@ -4,17 +4,29 @@ Design notes
 Failures met while the first-cut circuit was built, each with its cause and
 the fix. Figures are from schematic runs at tt unless a corner is named.
 
-Well diodes that broke the operating point
-------------------------------------------
-The level shifter and the drain switch first carried the kit's parasitic
-diodes for the isolated p-well and the deep n-well
-(``sky130_fd_pr__model__parasitic__diode_pw2dn`` and ``_ps2dn``). The
-operating point then showed 3 to 10 uA flowing from vss into vneg with every
-device off, and a current that ran uphill. The cause is the models' series
-resistance of 0.9 nOhm for one um2, which puts conductances near 1e10 S on the
-matrix and leaves microamps of rounding error. We removed those diodes, and
-the n-well of each injection transistor is now an estimated 8 fF capacitor to
-vss. Leakage in power-down fell to picoamps.
+Well junctions of the drain switch and level shifter
+----------------------------------------------------
+The g5v0d10v5 nFETs of the drain switch and level shifter sit in an isolated
+p-well (vneg) inside a deep n-well (vdd). The first cut carried the kit's
+diodes for both junctions, saw microamps flow into vneg with every device
+off, and removed them. Two causes were at work. Without area and perimeter
+the kit's diodes default to an area of 1e12 um2, a square metre, which leaks
+milliamps at 85 C and 4.48 V. With the area and perimeter given as they would
+be drawn (48 and 60 um2 of p-well, 80 and 96 um2 of deep n-well), the deep
+n-well to substrate diode (ps2dn) behaves, but the p-well to deep n-well diode
+(pw2dn) still put 9.9 uA into vneg at ff_hot while vdd's current did not move
+(``signoff sim signoff/alyinject.toml powerdown --corner ff_hot``). That
+current breaks Kirchhoff's law, so it is rounding error. The pw2dn model has
+a series resistance of 900e-12 Ohm for each um2, so its branch conductance is
+near 1e10 S, and a node voltage that has converged within reltol carries
+microamps through it. A copy of the model with rs = 0 gave 0.54 nA into vneg
+on the same deck, against 0.53 nA with no diode. The kit ships the same
+junction without the resistance
+(``sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor``), and both blocks
+now use it with the drawn area and perimeter. spice/well_junction.spice sets
+its two corner multipliers, which the combined models leave undefined, to
+the typical values. The power-down current at ff_hot is then 204 nA on the
+schematic, the same as without the junctions.
 
 Injection at zero drain voltage
 -------------------------------
@@ -96,5 +108,89 @@ Fed from the bias block, the comparator gets 3.66 uA at ss_cold instead of
 5 uA. The first-stage drop then shrinks while the PMOS mirror's Vsg grows at
 -20 C, so the second pair left saturation. Its trip point moved by -0.45 mV
 and it switched 155 ns before the crossing. Short, wide mirror units lower the
-Vsg and fix it. The ota_ac bench now also runs the OTA from the bias block, so
-that the OTA's row sees the 7.4 uA that the bias gives at ss_cold.
+Vsg and fix it.
+
+OTA on its own bias source
+--------------------------
+Signed off alone, the OTA runs on a 7 uA sink with 3 MOhm beside it (the
+output resistance of the bias block's two units), which is the low end of
+what the bias gives, and inp sees vsref through 92 kOhm, the divider's own
+resistance. On that bench the first cut met 25 MHz at -20 C but gave only
+24.1 to 24.4 MHz at 85 C at every corner (``signoff sim signoff/ota.toml
+ota_ac --schematic --at temp=85``). The tail mirror went from 10:1 to 14:1,
+and the folding sinks, cascodes and load sources grew 1.5 times by fingers,
+so their current density and headroom stay where they were. The gain at
+cgbus = 1.30 V and 1.62 V is 62.1 dB (ota_dc at ss_cold), the loop's phase
+margin fell from about 73 to 69 degrees on the schematic, and the OTA draws
+about 188 uA at tt from the bias block's 10 uA.
+
+Resistors written as drawn
+--------------------------
+Each res_high_po instance carries its own heads and 0.25 um of extra length,
+so a resistor drawn as several strips is written as several instances and
+the lengths are set for that. The bias's core resistor is two strips of
+7.765 um, and its vsref divider is 7 strips of 12.745 um over 15 of 12.765 um
+(w = 0.35). Its outputs stay within 0.2 % of the first cut at every corner
+(bias_start). Each comparator load is four strips of 27.415 um (w = 0.69),
+53.75 kOhm as before, and the comparator's figures moved by under 0.1 ns.
+
+Bias start-up on the drawn layout
+---------------------------------
+On the first layout the bias's ota_ibias overshot to 36.8 uA at tt after
+release, against 13.7 uA on the schematic. Zeroing the 2 fF between kick and
+pd_b in the extracted netlist cut the peak to 22 uA, and zeroing all of
+kick's wiring brought it to 13.4 uA, so kick's wiring is the cause. kick now
+runs as one straight riser from XS3 to XS4, and its wiring fell from 5.3 to
+3.0 fF. The peak is still 29 uA at tt (20.6 uA at ss_cold, 39.5 uA at ff_hot),
+most of it from the 15 um crossing from the n-well to the NMOS, and the
+current settles within 5 % by 0.19 us. bias_start_us reads the first
+crossing of 95 %, so it does not see the overshoot. The start-up row holds
+with a wide margin, so the circuit was left as it is.
+
+Comparator delay on the drawn layout
+------------------------------------
+Extraction slowed the comparator from 56 to 75 ns at tt (52 to 69 ns at
+ss_cold, 64 to 85 ns at ff_hot, ``signoff sim signoff/comparator.toml
+comparator_tran``). Deleting groups of extracted capacitors from a copy of
+the tt netlist showed where it comes from: without the first-stage drains'
+wiring it was 72 ns, without that of second, mirror and out 55 ns, and
+without the 0.9 fF from out to second alone 68 ns, because the output stage
+multiplies it. Moving the pd track between second and out took that to
+0.79 fF and about 0.5 ns. Our guess, not checked, is that the rest sits
+inside the drawn devices, where contacts and straps run beside the gates.
+The delay stays inside the 100 ns (tt) and 150 ns (worst corner) of the
+stop-error budget. The offset sigma over 20 samples at tt is 0.79 mV on the
+extracted layout against 0.71 mV on the schematic, a gap within the spread
+of a 20-sample sigma.
+
+The program bench's second write
+--------------------------------
+The second write started at 42.5 us, which left the first write about 36 us
+after its preset, enough down to a ramp of 1.12 V/ms. The slowest corner
+ramps at 1.31 V/ms, so the margin was only 15 %, and a bias that lost 15 to
+19 % of its current to resistor heads would have missed the second start
+altogether. The second write now starts at 52.5 us and the reads end at
+100 us, so each write has about 40 us, 1.3 times what 40 mV takes at
+1.31 V/ms. The program run at tt takes 2.3 minutes of CPU.
+
+Probes inside drawn blocks
+--------------------------
+The wake bench read the OTA's bias current as the drain current of a device
+inside the OTA. The extracted netlist is flat and renumbered, so that probe
+can't reach it. The bench is now built from the blocks, as loop_ac is, and
+reads the current through a 0 V source in the wire from the bias block to
+the OTA.
+
+Layout traps
+------------
+Three faults of the first device functions showed up in the blocks' DRC
+runs, and each is now fixed in layout/devices.py. Contact centres were
+snapped one by one, so where a span's midpoint fell on half a grid step two
+neighbours came out 0.165 um apart (licon.2, ct.2). Centres are now counted
+in grid steps. Resistor strips placed at their own pitch left 0.26 um
+between their p implants (psdm.1), so a strip's psdm and rpm now reach half
+the gap. The end contacts of a tap ring's long sides could sit 0.105 um from
+the corner, where Magic's rule wants 0.12 um (licon.7), and now keep that
+distance. Within the blocks, MOSFET cells closer than about 0.63 um need one
+implant box over both (nsdm.1, psdm.1), and poly, met1 and met2 notches were
+moved apart by hand.

@@ -3,8 +3,12 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the
 requirements and the plan. Each finding below is a failing case that was
-worked by hand. A second reading of the plan added case 7. The table says how
-the design answers each case and which run shows it.
+worked by hand. A second reading of the plan added case 7. Cases 8 to 12 come
+from a review of the plan's later stages (the drawn core, the model and the
+logic flow), and cases 13 to 16 from a review of the first cut's netlists and
+waveforms. The table says how the design answers each case and which run
+shows it. Cases whose part comes with the error model or the sequencer's
+sign-off benches name that part, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -81,3 +85,81 @@ the design answers each case and which run shows it.
        set (``refused`` reports it). The datasheet gives the rule.
      - sequencer testbench and the d_cosim smoke bench (refused repeat,
        rewrite override)
+   * - 8
+     - The wake bench read the bias current through a device inside the
+       OTA. Once the OTA is drawn its extracted netlist is flat and
+       renumbered, the probe fails, and wake_time and bias_startup fail at
+       every corner.
+     - serious
+     - No bench probes a device inside a drawn block. wake is built from
+       the blocks and reads the current through a 0 V source in the wire
+       from the bias block to the OTA.
+     - wake at every corner on the extracted core
+   * - 9
+     - A comparator slip of about 3 mV moves the model and the transistors
+       alike, so model.agreement_mv stays small and no model row catches it.
+     - serious
+     - The model prints its worst predicted stop error over 0.9 to 1.2 V,
+       held by model_stop_error_typ and model_stop_error, and the planted
+       fault names model_stop_error_typ.
+     - the error model and its fault (not built yet, pending)
+   * - 10
+     - A slip patched into a drawn block's schematic reaches no simulation,
+       because the benches run the netlist extracted from the unpatched GDS.
+     - serious
+     - Circuit faults go into blocks that stay schematic, or patch the
+       layout script and rebuild the GDS in the fault's build step. The
+       layout fault does the latter.
+     - the comparator's planted layout fault, caught by lvs; the model fault
+       (not built yet, pending)
+   * - 11
+     - A resistor drawn as series strips extracts about 11 % high, because
+       each strip adds its heads. The bias current falls 15 to 19 %, the
+       OTA's ugb falls near its limit and the ss_cold ramp falls below what
+       the program bench's fixed second start needs.
+     - serious
+     - Each resistor is written in the schematic strip by strip, as drawn,
+       and the lengths are re-centred. The second write starts 10 us later,
+       so each write has 1.3 times the time it needs at the slowest ramp.
+     - bias_start and ota_ac on the extracted blocks; program at ss_cold on
+       the extracted core
+   * - 12
+     - Repeatability from the OTA's and comparator's own .noise misses the
+       iprog mirror and the vsref divider, about 95 uV where the loop gives
+       about 210 uV.
+     - minor (stretch row)
+     - sigma_loop from .noise of the closed loop, with the largest
+       contributions printed.
+     - the error model (not built yet, pending)
+   * - 13
+     - The isolated p-well and deep n-well junctions of the level shifter
+       and drain switch were left out. Without area the kit's diode is a
+       square metre and leaks milliamps.
+     - minor (record)
+     - Both junctions are back with their drawn area and perimeter. The
+       p-well junction uses the kit's model without series resistance,
+       because the other one's resistance turns rounding error into
+       microamps (design notes).
+     - powerdown at ff_hot, program at every corner
+   * - 14
+     - While inj_en is low, ``stopped`` follows comp, which pulses for about
+       5 ns as cgbus rises at wake. The pin table said it is held, and the
+       sequencer testbench's analog model kept it low while disarmed.
+     - minor
+     - The datasheet states the pin's behaviour. The testbench's model is to
+       follow the transistor latch, pulse at wake included.
+     - datasheet pin table; the sequencer's sign-off bench (not built yet,
+       pending)
+   * - 15
+     - A write that times out leaves its cell's written flag clear, so the
+       next start to it is taken without rewrite.
+     - minor
+     - A timeout is to set the written flag as done and at_target do.
+     - the sequencer's sign-off bench (not built yet, pending)
+   * - 16
+     - The comparator bench measures delay from the nominal crossing, so a
+       sample's offset reads as delay.
+     - minor
+     - The model takes the delay from the crossing of the trip point found
+       on a slow ramp.
+     - the error model (not built yet, pending)

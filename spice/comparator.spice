@@ -33,19 +33,30 @@ XMT2_3 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 XMT2_4 tail2 nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Input pair, 200 um2 a side for an offset sigma of 0.55 mV
-* Each side is two halves, to be placed ABBA. W/L 32 keeps the pair in weak
-* inversion, for gain and for headroom at inn = 1.25 V.
-XM1A first_p inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM1B first_p inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM2A first_n inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XM2B first_n inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* Four units a side, placed common centroid in two rows. W/L 32 keeps the
+* pair in weak inversion, for gain and for headroom at inn = 1.25 V.
+XM1A first_p inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1B first_p inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1C first_p inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM1D first_p inp tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2A first_n inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2B first_n inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2C first_n inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XM2D first_n inn tail1 vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* Loads, 54 kohm
+* Loads, 54 kohm, four strips in series a side
 * The drop of about 0.5 V keeps the pair's drains above 1 V at ss_cold, yet
 * sets the second pair's source low enough for its drain to sit a PMOS diode
-* below vdd. Wide for matching.
-XR1 vdd first_p vss sky130_fd_pr__res_high_po w=0.69 l=113
-XR2 vdd first_n vss sky130_fd_pr__res_high_po w=0.69 l=113
+* below vdd. Wide for matching. Each strip adds its own head and 0.25 um of
+* length, so four strips of 27.415 um come to 54 kohm.
+XR1_1 first_p load_p1 vss sky130_fd_pr__res_high_po w=0.69 l=27.415
+XR1_2 load_p1 load_p2 vss sky130_fd_pr__res_high_po w=0.69 l=27.415
+XR1_3 load_p2 load_p3 vss sky130_fd_pr__res_high_po w=0.69 l=27.415
+XR1_4 load_p3 vdd vss sky130_fd_pr__res_high_po w=0.69 l=27.415
+XR2_1 first_n load_n1 vss sky130_fd_pr__res_high_po w=0.69 l=27.415
+XR2_2 load_n1 load_n2 vss sky130_fd_pr__res_high_po w=0.69 l=27.415
+XR2_3 load_n2 load_n3 vss sky130_fd_pr__res_high_po w=0.69 l=27.415
+XR2_4 load_n3 vdd vss sky130_fd_pr__res_high_po w=0.69 l=27.415
 
 * Second pair, 8 um2 for matching
 XM3 mirror first_p tail2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -2,8 +2,10 @@
 .subckt ota inp inn out ibias pd vdd vss
 
 * Reference diode at ibias and the tail, all PMOS mirrors at L = 0.5
+* The tail is 14 diodes wide, so that the ugb stays above 25 MHz at 85 C on
+* the 7 uA that the bias block gives at its low end.
 XMPD ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=25 l=0.5 nf=1 ad=7.25 as=7.25 pd=50.58 ps=50.58
-XMPT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=250 l=0.5 nf=10 ad=36.25 as=43.5 pd=252.9 ps=303.5
+XMPT tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=350 l=0.5 nf=14 ad=50.75 as=58 pd=354.1 ps=404.6
 
 * Input pair, short for gm per fF: inn sees about 9 fF of srcbus. L = 0.18
 * rather than 0.15, where the pair's own gds takes a quarter of the signal
@@ -12,20 +14,20 @@ XMP1 f1 inp tail tail sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=1.74 as=3.48 p
 XMP2 f2 inn tail tail sky130_fd_pr__pfet_01v8 w=12 l=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
 
 * Folding sinks, mirrored from x; Vdsat 0.12 V
-XMN1 f1 x vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-XMN2 f2 x vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+XMN1 f1 x vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
+XMN2 f2 x vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=3 ad=4.64 as=4.64 pd=33.16 ps=33.16
 
-* Folding cascodes, 13.6 uA; node pole above 300 MHz
-XMN3 x vbn2 f1 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XMN4 out vbn2 f2 vss sky130_fd_pr__nfet_01v8 w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* Folding cascodes, 2.25 x the diode current
+XMN3 x vbn2 f1 vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMN4 out vbn2 f2 vss sky130_fd_pr__nfet_01v8 w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 
 * Load cascodes, Vdsat under 0.1 V
-XMP5 x vbp2 p1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
-XMP6 out vbp2 p2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.5 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16
+XMP5 x vbp2 p1 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
+XMP6 out vbp2 p2 vdd sky130_fd_pr__pfet_01v8 w=45 l=0.5 nf=3 ad=8.7 as=8.7 pd=61.16 ps=61.16
 
-* Load sources, 1.5 x the diode; also the slew current into cgbus
-XMP7 p1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=37.5 l=0.5 nf=2 ad=5.438 as=10.88 pd=38.08 ps=76.16
-XMP8 p2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=37.5 l=0.5 nf=2 ad=5.438 as=10.88 pd=38.08 ps=76.16
+* Load sources, 2.25 x the diode; also the slew current into cgbus
+XMP7 p1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=56.25 l=0.5 nf=3 ad=10.88 as=10.88 pd=76.16 ps=76.16
+XMP8 p2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=56.25 l=0.5 nf=3 ad=10.88 as=10.88 pd=76.16 ps=76.16
 
 * vbn2: weak NMOS diode, about 0.25 V above the cascodes' Vgs
 XMPB1 vbn2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -78,7 +78,7 @@ bias, the 5 V/ms stretch bench, and the planted model, layout and logic faults.
 | pd | digital in | power-down, high in sleep |
 | sel[7:0] | digital in | one-hot cell select |
 | inj_en | digital in | arms injection; low clears the stop latch |
-| stopped | digital out | stop latch state, held until inj_en falls |
+| stopped | digital out | stop latch state, held while inj_en is high. While inj_en is low it follows comp, with a pulse of about 5 ns at wake |
 
 The sequencer (rtl/sequencer.sv) drives pd, sel and inj_en from a 10 MHz clock and adds
 busy, done, at_target, timeout and refused. A written cell takes another write only with
