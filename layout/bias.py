@@ -108,9 +108,7 @@ def bridge(cell, metal, first, second):
 
 
 def even(value):
-    """Rounds up to 0.01 um. A ring whose two edges sum to an odd number of grid
-    steps gets contact centres on the half grid, which devices.cuts rounds
-    unevenly into 0.165 um gaps."""
+    """Rounds up to 0.01 um."""
     return math.ceil(round(value * 100, 6)) / 100
 
 
@@ -178,11 +176,6 @@ def draw(layout):
         trans = place(top, cell, res_x0 + index * pitch, RES_Y)
         res.append((name, {k: t.transformed(trans) for k, t in terminals.items()}))
     right = even(res_x0 + (len(strips) - 1) * pitch + 0.635 + 0.7 + RING)
-
-    # The strips' own implants leave 0.26 um gaps at res_pitch, under the 0.38 um psdm rule
-    heads_a = [t["a"].box for _, t in res]
-    box(top, "psdm", heads_a[0].center().x - RES_W / 2 - 0.11, RES_Y - 2.08 - 0.11,
-        heads_a[-1].center().x + RES_W / 2 + 0.11, RES_Y + max(RA_L, RB_L) + 2.08 + 0.11)
 
     # Rings
     tap_ring(top, 0, 0, right, TOP, "p", RING)

@@ -378,9 +378,6 @@ def draw(layout):
 
     # Loads in their own ring, above the PMOS
     strip, strip_terms = res_strip(layout, "comparator_load", STRIP_W, STRIP_L)
-    # Each ring's x0 + x1 and y0 + y1 are whole multiples of 0.01. Contacts are
-    # centred between the ends one by one, and a centre on half a grid step
-    # leaves neighbouring cuts 0.165 apart (licon.2, ct.2).
     load_ring = (26.5, 26.1, 40.3, 59.86)
     tap_ring(top, *load_ring, "p")
     strip_base = 29.27
@@ -390,8 +387,6 @@ def draw(layout):
     for index in range(len(LOADS)):
         trans = place(top, strip, first_strip + index * pitch, strip_base)
         heads.append(tuple(strip_terms[end].transformed(trans).box for end in "ab"))
-    box(top, "psdm", heads[0][0].left - 0.3, strip_base - 2.19, heads[-1][0].right + 0.3,
-        strip_base + STRIP_L + 2.19)
 
     def head_x(index):
         return heads[index][0].center().x

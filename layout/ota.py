@@ -22,9 +22,7 @@ TRACK = {"x": 11.0, "vbn2": 11.6, "pd": 12.2, "pdb": 12.8, "vbp2": 13.4}
 INP_Y = 2.1
 INN_Y = 1.5
 
-# Ring outlines. The vdd ring is 29.05 wide because tap_ring centres the cuts
-# of its top and bottom sides, and at some widths the end cuts come closer
-# than 0.12 to the corners, which Magic flags as licon.7.
+# Ring outlines
 P_RING = (-16.75, 0.0, 16.75, 40.46)
 VDD_RING = (-14.525, 12.5, 14.525, 39.59)
 TAIL_RING = (-4.17, 0.87, 4.17, 9.89)
