@@ -4,9 +4,11 @@ alyinject datasheet
 alyinject writes the eight floating-gate cells of one filter-bank column and
 then sleeps. A write ramps the selected cell's control gate at about 2 V/ms,
 under feedback that holds its injection transistor's source still, and stops
-when the control gate reaches vtarg. This release is a first cut on
-transistors. Every figure below comes from the schematic (no layout is
-drawn yet), and each names the run that made it.
+when the control gate reaches vtarg. In this release the OTA, comparator
+and bias are drawn, and every whole-circuit figure below comes from their
+extracted layouts together with the schematics of the cells, switches and
+level shifter. Each figure names the run that made it and what was
+simulated.
 
 Operating conditions
 --------------------
@@ -113,9 +115,15 @@ must set rewrite only to raise a target on purpose.
 Performance
 -----------
 
-From ``signoff run signoff/alyinject.toml`` on the schematic, in a clean clone
-of commit 04f243f (SIGNOFF OPEN, every transistor row met). Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
-resistors and capacitors high), ff_hot (1.98 V, 85 C, low), vneg = -2.5 V.
+From ``.ci/run`` on a clean clone of commit 722db99, which ran ``signoff run``
+on each configuration. signoff/alyinject.toml ended SIGNOFF OPEN with every
+transistor row met, and ota, comparator and bias each ended SIGNOFF PASS.
+Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors
+high), ff_hot (1.98 V, 85 C, low), vneg = -2.5 V. "Extracted core" is the
+whole circuit with the OTA, comparator and bias from their layouts
+(capacitance only). A block named as extracted was simulated alone from its
+layout. The OTA's own bench feeds it a 7 uA bias, the low end of what the
+bias block gives.
 
 .. list-table::
    :header-rows: 1
@@ -125,84 +133,112 @@ resistors and capacitors high), ff_hot (1.98 V, 85 C, low), vneg = -2.5 V.
      - tt
      - ss_cold
      - ff_hot
+     - Source
      - Bench
    * - Stop error, worst of 0.9 V and 1.2 V (mV)
      - 1.5 at tt, 3 at every corner
+     - 0.15
      - 0.09
-     - 0.05
-     - 0.13
+     - 0.20
+     - extracted core
      - program
    * - Signed stop error, 0.9 V / 1.2 V write (mV)
      -
-     - +0.09 / +0.09
-     - +0.05 / +0.05
-     - +0.13 / +0.13
+     - +0.15 / +0.13
+     - +0.07 / +0.09
+     - +0.17 / +0.20
+     - extracted core
      - program
    * - Stop-error sigma, 1.2 V write, 20 mismatch samples (mV)
      - 1.2
-     - 0.65
+     - 0.62
      -
      -
+     - extracted core
      - program
    * - Ramp (V/ms)
      -
      - 2.01
      - 1.31
-     - 3.37
+     - 3.38
+     - extracted core
      - program
    * - Readback offset, drain parked (mV)
      -
      - -19.1
      - -16.5
      - -23.4
+     - extracted core
      - program
    * - Active current, both rails (uA)
      - 700 at tt
-     - 196
-     - 136
-     - 294
+     - 247
+     - 170
+     - 372
+     - extracted core
      - program
    * - Writes ended by done / timeouts
      -
      - 2 / 0
      - 2 / 0
      - 2 / 0
+     - extracted core
      - program
    * - Loop phase margin at -20 / 85 C (deg)
      - 55
-     - 73.7 / 74.2
-     - 72.9 / 73.9
-     - 73.7 / 74.1
+     - 66.7 / 67.8
+     - 65.8 / 67.7
+     - 66.7 / 67.5
+     - extracted core
      - loop_ac
    * - Loop crossover at -20 / 85 C (MHz)
      -
-     - 11.3 / 11.1
-     - 9.0 / 9.0
-     - 14.2 / 14.0
+     - 13.7 / 13.4
+     - 11.1 / 11.0
+     - 17.1 / 16.9
+     - extracted core
      - loop_ac
    * - OTA unity-gain bandwidth into 2 pF at -20 / 85 C (MHz)
      - 25
-     - 33.7 / 34.2
-     - 29.1 / 30.0
-     - 39.1 / 39.6
+     - 37.8 / 31.3
+     - 36.7 / 30.9
+     - 37.9 / 31.3
+     - extracted OTA
      - ota_ac
    * - Wake, power-down release to ready (us)
      - 2
-     - 0.96
-     - 0.62
-     - 1.15
+     - 0.93
+     - 0.48
+     - 1.12
+     - extracted core
      - wake
-   * - Bias start-up to 95 % (us)
+   * - Bias start-up to 95 %, in the macro (us)
      - 2
-     - 0.079
-     - 0.114
-     - 0.052
+     - 0.018
+     - 0.026
+     - 0.015
+     - extracted core
      - wake
+   * - Bias start-up to 95 %, bias alone (us)
+     - 2
+     - 0.023
+     - 0.033
+     - 0.018
+     - extracted bias
+     - bias_start
+   * - Comparator trip-point sigma at 1.2 V, 20 mismatch samples (mV)
+     - 1.2
+     - 0.79
+     -
+     -
+     - extracted comparator
+     - comparator_tran
    * - Power-down current, both rails (nA)
      - 500 at ff_hot
      -
      -
-     - 202
+     - 203
+     - extracted core
      - powerdown
 
 Reading a cell
@@ -222,27 +258,53 @@ which is the read sensitivity measured in the program bench.
      - tt
      - ss_cold
      - ff_hot
+     - Source
      - Bench
    * - Read current, 0.9 V / 1.2 V cell (nA)
      -
-     - 0.0107 / 4.86
+     - 0.0107 / 4.87
      - 0.0023 / 2.70
-     - 0.0519 / 8.50
+     - 0.0520 / 8.52
+     - extracted core
      - program
    * - Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read)
      -
      - -2.15 / -1.77
      - -2.11 / -2.00
      - -1.82 / -1.51
+     - extracted core
      - program
    * - Charge added to cell 2 by the write of cell 5 (mV)
      -
      - 0.0001
      - 0.0000
      - 0.0011
+     - extracted core
      - program
 
 Area
 ----
 
-No layout is drawn in this release, so the area is not known yet.
+The drawn blocks, as ``signoff run`` measured them on the same commit. The
+cells, switches, level shifter and compensation capacitor are not drawn in
+this release, so the macro's own area is not known yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area (um2)
+     - Outline (um)
+   * - OTA
+     - 1374
+     - 33.75 x 40.71
+   * - comparator
+     - 3573
+     - 58.63 x 60.94
+   * - bias
+     - 1869
+     - 94.62 x 19.75
+
+.. image:: figures/core_layout.png
+   :alt: The drawn OTA, comparator and bias, from left to right
+

@@ -194,3 +194,74 @@ the corner, where Magic's rule wants 0.12 um (licon.7), and now keep that
 distance. Within the blocks, MOSFET cells closer than about 0.63 um need one
 implant box over both (nsdm.1, psdm.1), and poly, met1 and met2 notches were
 moved apart by hand.
+
+Crossed corners
+---------------
+The locked corners pair slow silicon with cold and the low supply, and fast
+with hot and the high supply. Each block's shortest bench was also run at the
+crossings that the specification's ranges allow, outside CI
+(``make crossings``, sweeps/crossings.toml). Nothing stopped working and no
+figure missed its row, either on the first cut's schematic or on the drawn
+core. The table gives the drawn core (OTA, comparator and bias extracted, the
+rest schematic). The phase margin is the lower of -20 C and 85 C, the
+comparator delay is the worst of both targets, and the stop error the worst
+of both writes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - OTA ugb (MHz)
+     - Loop margin (deg)
+     - Wake (us)
+     - Comparator delay (ns)
+     - Power-down (nA)
+     - Stop error (mV)
+     - Ramp (V/ms)
+   * - ss, 1.62 V, 85 C, R and C high
+     - 30.9
+     - 65.8
+     - 0.77
+     - 85
+     - 4.8
+     - 0.13
+     - 1.72
+   * - ff, 1.62 V, 85 C, R and C low
+     - 29.9
+     - 66.0
+     - 0.75
+     - 85
+     - 103
+     - 0.21
+     - 3.22
+   * - ff, 1.98 V, -20 C, R and C low
+     - 37.9
+     - 66.7
+     - 1.08
+     - 67
+     - 1.8
+     - 0.14
+     - 2.47
+   * - ss, 1.62 V, -20 C, R and C low
+     - 36.7
+     - 60.0
+     - 0.30
+     - 56
+     - 0.6
+     - 0.16
+     - 2.95
+   * - ff, 1.98 V, 85 C, R and C high
+     - 31.3
+     - 70.4
+     - 1.12
+     - 84
+     - 204
+     - 0.13
+     - 1.43
+
+The closest case is the loop's phase margin at ss with low capacitors, 60.0
+degrees at -20 C. There the compensation capacitor is at its smallest and
+the crossover rises to 16.9 MHz. It stays 5 degrees above the 55 degree row,
+and every run wrote both cells with done and no timeout. On the first cut, when the
+OTA still ran on the bias block, its lowest bandwidth was 28.3 MHz at ff with
+high resistors, where the bias gives 9.2 uA to an OTA at 85 C.

@@ -25,7 +25,7 @@ def program_plot(table, target):
     axes[0].set_ylim(0.75, 1.3)
     axes[0].set_ylabel("V")
     axes[0].legend(loc="upper left")
-    axes[0].set_title(f"Program bench at tt, schematic\nstop error {found['error_09_mv']:+.2f} mV (0.9 V) and "
+    axes[0].set_title(f"Program bench at tt, extracted core\nstop error {found['error_09_mv']:+.2f} mV (0.9 V) and "
                       f"{found['error_12_mv']:+.2f} mV (1.2 V), ramp {found['ramp_v_per_ms']:.2f} V/ms", fontsize=10)
     for name, offset in (("inj_en", 0), ("stopped", 2.2), ("sel2", 4.4), ("sel5", 6.6)):
         axes[1].plot(time, waves[name] / waves["vdd"] + offset, label=name)
@@ -48,7 +48,7 @@ def loop_plot(table, target):
     axes[0].semilogx(frequency, magnitude)
     axes[0].axhline(0, color="grey", linewidth=0.5)
     axes[0].set_ylabel("loop gain (dB)")
-    axes[0].set_title(f"Programming loop at tt and 27 C, schematic\ncrossover {crossing / 1e6:.1f} MHz, phase margin {margin:.0f} deg", fontsize=10)
+    axes[0].set_title(f"Programming loop at tt and 27 C, extracted core\ncrossover {crossing / 1e6:.1f} MHz, phase margin {margin:.0f} deg", fontsize=10)
     axes[1].semilogx(frequency, phase)
     axes[1].set_ylabel("phase (deg)")
     axes[1].set_xlabel("frequency (Hz)")

@@ -26,43 +26,74 @@ sequencer only selects the cell, waits out the wake-up, arms, and reports the re
 
 ## Results
 
-Every figure below is from `signoff run signoff/alyinject.toml` on the schematic (no layout is drawn yet),
-in a clean clone of commit 04f243f, which ended SIGNOFF OPEN with every transistor row met.
-The last column names the bench. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and
-capacitors high) and ff_hot (1.98 V, 85 C, low), with vneg = -2.5 V. The sigma row runs at tt only, the
-power-down row at ff_hot only, as the specification names them.
+Every figure below is from `.ci/run` on a clean clone of commit 722db99, which ran `signoff run` on each
+configuration in signoff/. signoff/alyinject.toml ended SIGNOFF OPEN with every transistor row met and only
+the parts still to be built pending, and signoff/ota.toml, comparator.toml and bias.toml each ended
+SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and
+ff_hot (1.98 V, 85 C, low), with vneg = -2.5 V. The sigma rows run at tt only, the power-down row at ff_hot
+only, as the specification names them.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Stop error, worst of 0.9 V and 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.09 | 0.05 | 0.13 | program |
-| Signed stop error, 0.9 V / 1.2 V write (mV) |  | +0.09 / +0.09 | +0.05 / +0.05 | +0.13 / +0.13 | program |
-| Stop-error sigma, 1.2 V write, 20 mismatch samples (mV) | 1.2 | 0.65 |  |  | program |
-| Ramp (V/ms) |  | 2.01 | 1.31 | 3.37 | program |
-| Readback offset, drain parked (mV) |  | -19.1 | -16.5 | -23.4 | program |
-| Active current, both rails (uA) | 700 at tt | 196 | 136 | 294 | program |
-| Writes ended by done / timeouts |  | 2 / 0 | 2 / 0 | 2 / 0 | program |
-| Loop phase margin at -20 / 85 C (deg) | 55 | 73.7 / 74.2 | 72.9 / 73.9 | 73.7 / 74.1 | loop_ac |
-| Loop crossover at -20 / 85 C (MHz) |  | 11.3 / 11.1 | 9.0 / 9.0 | 14.2 / 14.0 | loop_ac |
-| OTA unity-gain bandwidth into 2 pF at -20 / 85 C (MHz) | 25 | 33.7 / 34.2 | 29.1 / 30.0 | 39.1 / 39.6 | ota_ac |
-| Wake, power-down release to ready (us) | 2 | 0.96 | 0.62 | 1.15 | wake |
-| Bias start-up to 95 % (us) | 2 | 0.079 | 0.114 | 0.052 | wake |
-| Power-down current, both rails (nA) | 500 at ff_hot |  |  | 202 | powerdown |
-| Read current, 0.9 V / 1.2 V cell (nA) |  | 0.0107 / 4.86 | 0.0023 / 2.70 | 0.0519 / 8.50 | program |
-| Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read) |  | -2.15 / -1.77 | -2.11 / -2.00 | -1.82 / -1.51 | program |
-| Charge added to cell 2 by the write of cell 5 (mV) |  | 0.0001 | 0.0000 | 0.0011 | program |
+The Source column says what was simulated. "Extracted core" means the whole circuit with the OTA, comparator
+and bias from their drawn layouts (capacitance only) and the cells, switches and level shifter from their
+schematics with estimated wire loads. "Extracted block" means that block's layout alone, in its own
+configuration.
+
+| Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
+|---|---|---|---|---|---|---|
+| Stop error, worst of 0.9 V and 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.15 | 0.09 | 0.20 | extracted core | program |
+| Signed stop error, 0.9 V / 1.2 V write (mV) |  | +0.15 / +0.13 | +0.07 / +0.09 | +0.17 / +0.20 | extracted core | program |
+| Stop-error sigma, 1.2 V write, 20 mismatch samples (mV) | 1.2 | 0.62 |  |  | extracted core | program |
+| Ramp (V/ms) |  | 2.01 | 1.31 | 3.38 | extracted core | program |
+| Readback offset, drain parked (mV) |  | -19.1 | -16.5 | -23.4 | extracted core | program |
+| Active current, both rails (uA) | 700 at tt | 247 | 170 | 372 | extracted core | program |
+| Writes ended by done / timeouts |  | 2 / 0 | 2 / 0 | 2 / 0 | extracted core | program |
+| Loop phase margin at -20 / 85 C (deg) | 55 | 66.7 / 67.8 | 65.8 / 67.7 | 66.7 / 67.5 | extracted core | loop_ac |
+| Loop crossover at -20 / 85 C (MHz) |  | 13.7 / 13.4 | 11.1 / 11.0 | 17.1 / 16.9 | extracted core | loop_ac |
+| OTA unity-gain bandwidth into 2 pF at -20 / 85 C (MHz) | 25 | 37.8 / 31.3 | 36.7 / 30.9 | 37.9 / 31.3 | extracted block | ota_ac |
+| Wake, power-down release to ready (us) | 2 | 0.93 | 0.48 | 1.12 | extracted core | wake |
+| Bias start-up to 95 %, in the macro (us) | 2 | 0.018 | 0.026 | 0.015 | extracted core | wake |
+| Bias start-up to 95 %, bias alone (us) | 2 | 0.023 | 0.033 | 0.018 | extracted block | bias_start |
+| Comparator trip-point sigma at 1.2 V, 20 mismatch samples (mV) | 1.2 | 0.79 |  |  | extracted block | comparator_tran |
+| Power-down current, both rails (nA) | 500 at ff_hot |  |  | 203 | extracted core | powerdown |
+| Read current, 0.9 V / 1.2 V cell (nA) |  | 0.0107 / 4.87 | 0.0023 / 2.70 | 0.0520 / 8.52 | extracted core | program |
+| Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read) |  | -2.15 / -1.77 | -2.11 / -2.00 | -1.82 / -1.51 | extracted core | program |
+| Charge added to cell 2 by the write of cell 5 (mV) |  | 0.0001 | 0.0000 | 0.0011 | extracted core | program |
+
+The OTA's bandwidth comes from the OTA alone, fed by a 7 uA bench sink (the low end of what the bias block
+gives) and loaded by 2 pF. Drawn against schematic, the OTA loses under 1 % of its bandwidth and the loop
+about 3 degrees of phase margin (`signoff sim ... --schematic` against the same runs without it):
+
+| Corner and temperature | OTA ugb, schematic / extracted (MHz) | Loop margin, schematic / extracted (deg) |
+|---|---|---|
+| tt, -20 C | 38.0 / 37.8 | 69.8 / 66.7 |
+| tt, 85 C | 31.4 / 31.3 | 70.7 / 67.8 |
+| ss_cold, -20 C | 36.9 / 36.7 | 68.7 / 65.8 |
+| ss_cold, 85 C | 31.0 / 30.9 | 70.6 / 67.7 |
+| ff_hot, -20 C | 38.0 / 37.9 | 70.0 / 66.7 |
+| ff_hot, 85 C | 31.4 / 31.3 | 70.5 / 67.5 |
+
+The drawn core, from left to right the OTA (1374 um2), the comparator (3573 um2) and the bias (1869 um2),
+as `signoff run` measured them:
+
+![Drawn core](doc/figures/core_layout.png)
 
 ![Program bench at tt](doc/figures/program_tt.png)
 
 ![Loop gain at tt](doc/figures/loop_gain_tt.png)
 
-`.ci/run` took 8 minutes of wall time on 8 cores for that commit (55 CPU-minutes). The slowest program
-run, at ss_cold, took 101 s of CPU when its deck from that run was run again alone under /usr/bin/time.
+`.ci/run` took 12 min 50 s of wall time on 8 cores for that commit, with an empty HOME. The slowest program run, at ss_cold, took
+196 s of CPU (3.3 of the 4 CPU-minutes budgeted) when its deck from that run was run again under /usr/bin/time.
 
-The two plots are made by `make plots` from fresh tt runs of the program and loop_ac benches (schematic).
+`make plots` makes the program and loop-gain plots from fresh tt runs on the extracted core, and the layout
+picture from the built GDS. `make crossings` runs each block's shortest bench at the crossed corners (slow
+and hot at the low supply, fast and hot at the low supply, fast and cold at the high supply, and slow and
+fast silicon against the other resistor and capacitor corner). Its results are in doc/design_notes.rst.
 
-Not built yet, and so on the pending list: the error model and its rows (model_agreement, and the stretch
-row repeatability), the sequencer's sign-off benches and its OpenROAD flow, the drawn OTA, comparator and
-bias, the 5 V/ms stretch bench, and the planted model, layout and logic faults.
+Not built yet, and so on the pending list: the error model and its rows (model_agreement,
+model_stop_error_typ and model_stop_error, and the stretch row repeatability), the sequencer's sign-off
+benches and its OpenROAD flow, the 5 V/ms stretch bench, and the planted model and logic faults. The planted
+circuit fault (one compensation unit) and the planted layout fault (the comparator pair's second row wired
+to the wrong drain track) are in place and caught.
 
 ## Pins
 
@@ -87,15 +118,19 @@ rewrite set, because there is no erase and every write adds charge.
 ## Using it
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45
-with XSPICE and the Icarus co-simulation library, OpenVAF, Icarus Verilog, and the SKY130
-kit in `$PDK_ROOT`. Python packages come from requirements.txt into build/venv.
+with XSPICE and the Icarus co-simulation library, OpenVAF, Icarus Verilog, Magic, Netgen and
+KLayout (for signoff's DRC and LVS), and the SKY130 kit in `$PDK_ROOT`. Python packages,
+the klayout module for the layout scripts among them, come from requirements.txt into
+build/venv.
 
 | Command | What it does |
 |---|---|
 | `make write` | builds the injection model and the sequencer image, then writes cell 2 to 0.9 V and cell 5 to 1.2 V at tt and prints the figures (`CORNER=ss_cold` for another corner) |
-| `make test` | the test command: builds everything, runs the unit tests, the sequencer's Icarus testbench and `signoff run signoff/alyinject.toml` |
+| `make test` | the test command: builds everything (the layouts too), runs the unit tests, the sequencer's Icarus testbench and `signoff run` on each configuration in signoff/ |
 | `make bench BENCH=loop_ac CORNER=ff_hot` | one bench at one corner |
-| `make plots` | remakes the plots in doc/figures from fresh tt runs |
+| `make layout` | builds build/layout/{ota,comparator,bias}.gds from the layout scripts |
+| `make plots` | remakes the plots in doc/figures from fresh tt runs and the built GDS |
+| `make crossings` | each block's shortest bench at the crossed corners, outside CI |
 
 The datasheet (doc/datasheet.rst) gives the write sequence, the read interface and the rules
 of use; doc/design_review.rst and doc/design_notes.rst keep the review cases and the failures
