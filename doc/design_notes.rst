@@ -179,7 +179,11 @@ The wake bench read the OTA's bias current as the drain current of a device
 inside the OTA. The extracted netlist is flat and renumbered, so that probe
 can't reach it. The bench is now built from the blocks, as loop_ac is, and
 reads the current through a 0 V source in the wire from the bias block to
-the OTA.
+the OTA. That current also charges the OTA's mirror gates, so it reaches
+95 % sooner than the diode's own drain current: 0.028 us against 0.100 us at
+tt and 0.039 against 0.146 us at ss_cold, both read in one schematic run of
+the wake bench with the old probe added. Either is far inside the 2 us
+limit, and the wake figure still waits for cgbus to settle within 1 mV.
 
 Layout traps
 ------------
