@@ -171,7 +171,8 @@ ramps at 1.31 V/ms, so the margin was only 15 %, and a bias that lost 15 to
 19 % of its current to resistor heads would have missed the second start
 altogether. The second write now starts at 52.5 us and the reads end at
 100 us, so each write has about 40 us, 1.3 times what 40 mV takes at
-1.31 V/ms. The program run at tt takes 2.3 minutes of CPU.
+1.31 V/ms. The program run at ss_cold then took 196 s of CPU, its deck from
+the CI run of commit 722db99 run again under /usr/bin/time.
 
 Probes inside drawn blocks
 --------------------------
