@@ -37,9 +37,6 @@ LICON_PITCH = 0.34
 MCON = 0.17
 MCON_PITCH = 0.36
 VIA = 0.15
-VIA_PITCH = 0.32
-VIA2 = 0.2
-VIA2_PITCH = 0.4
 SD = 0.29            # source/drain strip: licon plus 0.06 to each gate
 GATE_TO_CONTACT = 0.30  # diff edge to the gate contacts: keeps li and met1 0.14 clear of the S/D strips
 STRAP = 0.29         # met1 and met2 strap height
@@ -98,13 +95,6 @@ def contact_row(cell, cut, x0, y0, x1, y1, size, pitch):
     for cx in cuts(x0, x1, size, pitch):
         for cy in cuts(y0, y1, size, pitch):
             box(cell, cut, cx - size / 2, cy - size / 2, cx + size / 2, cy + size / 2)
-
-
-def via_stack(cell, x0, y0, x1, y1, top="met2"):
-    """met1 to met2 (and met3) vias over a box that both metals cover."""
-    contact_row(cell, "via", x0 + 0.055, y0 + 0.055, x1 - 0.055, y1 - 0.055, VIA, VIA_PITCH)
-    if top == "met3":
-        contact_row(cell, "via2", x0 + 0.065, y0 + 0.065, x1 - 0.065, y1 - 0.065, VIA2, VIA2_PITCH)
 
 
 class Terminal:
@@ -224,9 +214,7 @@ def res_strip(layout, name, w, l):
     terminals = {}
     metal_half = max(half - 0.05, 0.125)
     for key, start, sign in (("a", 0, -1), ("b", l, 1)):
-        near = start + sign * 0
-        far = start + sign * RES_CONTACT
-        box(cell, "licon", -0.095, near, 0.095, far)
+        box(cell, "licon", -0.095, start, 0.095, start + sign * RES_CONTACT)
         li_near = start - sign * 0.08
         li_far = start + sign * RES_HEAD
         box(cell, "li", -half, li_near, half, li_far)
