@@ -75,6 +75,12 @@ signoff: all
 plots: all layout-plot
 	signoff sim $(CONFIG) program --corner tt --samples 0
 	signoff sim $(CONFIG) loop_ac --corner tt --at temp=27
+	signoff sim $(CONFIG) read_curve --corner tt
+	mkdir -p build/plots
+	for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --samples 0 || exit 1; \
+	  cp build/signoff/alyinject.sim.model/spec/model/$$corner/stop_error_curve.csv build/plots/model_$$corner.csv || exit 1; \
+	done
 	$(PYTHON) -m measure.plots doc/figures
 
 # The drawn core, rendered from the built GDS

@@ -10,30 +10,32 @@ Rcg_read vcg_read_source vcg_read 100
 Vvdd vdd 0 {vdd}
 Vvneg vneg 0 {vneg}
 
-* References and controls: cell 2 selected, armed, comparator kept out of the stop path
+* References and controls: cell 2 selected, drain on vneg
 Vtarg vtarg_source 0 1.2
 Rtarg vtarg_source vtarg 1k
 Vpd pd_source 0 0
 Rpd pd_source pd 1k
 Vsel sel_on 0 {vdd}
 Rsel sel_on sel2 1k
-Vinj_en inj_en_source 0 {vdd}
-Rinj_en inj_en_source inj_en 1k
-Vstop stop_source 0 0
-Rstop stop_source stop_in 1k
+
+* The drain switch driven on from the bench. The stop latch holds either state
+* with inj_en high, and the operating point (found by source stepping) leaves
+* it set, with the drain parked.
+Vdrive drive_source 0 {vdd}
+Rdrive drive_source drive 1k
+Vdrive_b drive_b_source 0 {vneg}
+Rdrive_b drive_b_source drive_b 1k
 
 * The macro as in alyinject, with the probe between the OTA and cgbus
 Xbias pd ota_ibias comp_ibias srcbus vsref vdd 0 bias
 Xota vsref srcbus ota_out ota_ibias pd vdd 0 ota
 Xcomp cgbus vtarg comp comp_ibias pd vdd 0 comparator
-Xstop inj_en stop_in stopped drive drive_b vdd 0 vneg level_shifter
 Xdrain drive drive_b drn vdd 0 vneg drain_switch
 Xcolumn cgbus vcg_read srcbus drn vread iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + qmon0 qmon1 qmon2 qmon3 qmon4 qmon5 qmon6 qmon7 0 0 sel2 0 0 0 0 0 vdd 0 column
 
 * Next-stage loads of the unused outputs
 Ccomp_load comp 0 5f
-Cstopped stopped 0 20f
 
 * Middlebrook double injection at the break
 Vprobe cgbus ota_out dc 0 ac 0
@@ -45,6 +47,10 @@ Iprobe 0 cgbus dc 0 ac 0
 * moves the gate by under 1 mV and its zero sits far below the crossover.
 alter n.xcolumn.xcell2.ninj vstore = -1.7
 alter n.xcolumn.xcell2.ninj rleak = 1e6
+
+op
+let drain_v = v(drn)
+print drain_v
 
 alter vprobe ac = 1
 ac dec 40 1k 1g

@@ -225,7 +225,7 @@ of both writes.
      - Ramp (V/ms)
    * - ss, 1.62 V, 85 C, R and C high
      - 30.9
-     - 65.8
+     - 67.1
      - 0.77
      - 85
      - 4.8
@@ -233,7 +233,7 @@ of both writes.
      - 1.72
    * - ff, 1.62 V, 85 C, R and C low
      - 29.9
-     - 66.0
+     - 67.9
      - 0.75
      - 85
      - 103
@@ -241,7 +241,7 @@ of both writes.
      - 3.22
    * - ff, 1.98 V, -20 C, R and C low
      - 37.9
-     - 66.7
+     - 67.5
      - 1.08
      - 67
      - 1.8
@@ -249,7 +249,7 @@ of both writes.
      - 2.47
    * - ss, 1.62 V, -20 C, R and C low
      - 36.7
-     - 60.0
+     - 62.5
      - 0.30
      - 56
      - 0.6
@@ -257,16 +257,80 @@ of both writes.
      - 2.95
    * - ff, 1.98 V, 85 C, R and C high
      - 31.3
-     - 70.4
+     - 70.8
      - 1.12
      - 84
      - 204
      - 0.13
      - 1.43
 
-The closest case is the loop's phase margin at ss with low capacitors, 60.0
+The closest case is the loop's phase margin at ss with low capacitors, 62.5
 degrees at -20 C. There the compensation capacitor is at its smallest and
-the crossover rises to 16.9 MHz. It stays 5 degrees above the 55 degree row,
-and every run wrote both cells with done and no timeout. On the first cut, when the
+the crossover rises to 17.1 MHz. It stays 7 degrees above the 55 degree row,
+and every run wrote both cells with done and no timeout. The margins in the
+table come from ``sweeps/crossings.sh loop_ac`` after loop_ac was changed to
+hold the drain on vneg (below); with the drain parked they were 0.4 to 2.5
+degrees lower. On the first cut, when the
 OTA still ran on the bias block, its lowest bandwidth was 28.3 MHz at ff with
 high resistors, where the bias gives 9.2 uA to an OTA at 85 C.
+
+The loop bench's operating point had the stop latch set
+-------------------------------------------------------
+loop_ac broke the loop at the OTA with inj_en high and the latch's comp
+input low. With inj_en high the set-dominant latch holds either state, and
+the operating point, which ngspice reaches only by source stepping, left it
+set: the drain sat at 4.8 mV (parked) instead of on vneg, with the latch's q
+at 1.8 V. This showed up when the model bench's first stop-path run, built on
+loop_ac's circuit, measured 30 fA of injection at tt. A ``.nodeset`` of the
+latch did not help (qb settled at 0.89 V, the latch's balance point). So the
+loop was measured with Minj at V_sd = 0.45 V instead of 2.95 V. loop_ac now
+drives the drain switch from bench sources, prints the drain voltage
+(-2.50 V), and leaves the level shifter out, as it is not in the loop. At
+tt the phase margin went from 66.7 and 67.8 to 67.5 and 68.8 degrees at -20
+and 85 C, and the crossover from 13.7 and 13.4 to 13.9 and 13.7 MHz
+(``signoff sim signoff/alyinject.toml loop_ac --corner tt``, against the CI
+run of commit 722db99). The crossed-corner margins above were run again
+after this fix.
+
+Model bench traps
+-----------------
+The model's decks run on the netlists that signoff hands a command bench, and
+met four ngspice traps, each shown by a run of the tt model bench.
+
+- A noise analysis stopped with "Too many iterations without convergence"
+  while ``op`` and ``ac`` on the same circuit converged. Giving the noise
+  input source an AC value (``alter vtarg ac = 1``) cured it.
+- A fine DC sweep to find the comparator's trip point needed gmin stepping at
+  every point, about 0.12 s each, so 2000 points took four minutes. The trip
+  point is now found by halving a 4 mV bracket with 26 operating points.
+- ``$&vector`` keeps about six digits, so a trip point near 1.2 V was only
+  known to 10 uV and the operating point fell off the comparator's 40 uV
+  linear range. The search moves cgbus through a separate offset source,
+  whose small values keep their digits.
+- After each analysis a vector of the previous plot is out of reach, so
+  values that later analyses need are kept in ``set`` variables. In the
+  control language ``<`` and ``>`` redirect, so comparisons use ``lt`` and
+  ``gt``.
+
+The stop path's charge
+----------------------
+The stop-path run steps comp at the level shifter's input while cell 2
+injects, and counts the charge that arrives after the step as time at the
+steady rate. At tt it is 2.1 ns, so the latch, level shifter, drain switch
+and park take a small part of the 50 ns in the budget. The charge added in
+the last 50 ns of the run is 0.1 % of it, so the count is complete.
+
+Sequencer written flag and the wake pulse
+-----------------------------------------
+A write that ended in a timeout left the cell's written flag clear, so a
+cell that had injected for 6.55 ms was taken again without rewrite. The
+timeout now sets the flag as done and at_target do. While inj_en is low the
+stop latch passes comp straight to ``stopped``, and comp pulses for about
+5 ns about 0.64 us after pd falls, as cgbus rises. The testbench's analog
+model now does the same, and a pulse that covered one of the last two wake
+edges was carried by the two-flop synchroniser into the first injection
+cycles and gave at_target with nothing written (the new testbench against
+the old RTL: 4 failures in the sweep of the pulse over the 22 wake edges,
+at edges 21 and 22). The synchroniser is now held clear while inj_en is low,
+so it starts clean at arm. The latency from a stop to the state machine (the
+next edge plus two) and the 5-cycle at_target window are unchanged.

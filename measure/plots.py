@@ -1,4 +1,4 @@
-"""Datasheet plots from the program and loop_ac runs at tt (make plots)."""
+"""Datasheet plots from the program, loop_ac and read_curve runs at tt and the model at each corner (make plots)."""
 
 import sys
 from pathlib import Path
@@ -10,6 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from .program import figures, parse_plan  # noqa: E402
+from .read_curve import read_plot  # noqa: E402
 from .waves import Waves  # noqa: E402
 
 RUNS = Path("build/signoff")
@@ -57,11 +58,31 @@ def loop_plot(table, target):
     plt.close(figure)
 
 
+def model_plot(curves, target):
+    """Predicted stop error against target, one curve a corner, from the model bench's stop_error_curve.csv."""
+    figure, axes = plt.subplots(figsize=(7, 4))
+    for corner, table in curves.items():
+        rows = np.genfromtxt(table, delimiter=",", names=True)
+        line, = axes.plot(rows["target_v"], rows["error_mv"], label=f"{corner}, nominal ramp")
+        axes.plot(rows["target_v"], rows["fast_error_mv"], "--", color=line.get_color(), label=f"{corner}, 5 V/ms")
+    axes.axhline(0, color="grey", linewidth=0.5)
+    axes.set_xlabel("target (V)")
+    axes.set_ylabel("predicted stop error (mV)")
+    axes.set_title("Error model on the extracted core's blocks, every corner", fontsize=10)
+    axes.legend(fontsize=8, ncol=3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+    plt.close(figure)
+
+
 def main(argv=None):
     folder = Path((argv or sys.argv[1:] or ["doc/figures"])[0])
     folder.mkdir(parents=True, exist_ok=True)
     program_plot(RUNS / "alyinject.sim.program/spec/program/tt/program_waves.txt", folder / "program_tt.png")
     loop_plot(RUNS / "alyinject.sim.loop_ac/spec/loop_ac/tt_temp_27.0/loop_gain.txt", folder / "loop_gain_tt.png")
+    read_plot(RUNS / "alyinject.sim.read_curve/spec/read_curve/tt/read_curve.txt", folder / "read_curve_tt.png")
+    model_plot({corner: Path("build/plots") / f"model_{corner}.csv" for corner in ("tt", "ss_cold", "ff_hot")},
+               folder / "model_stop_error.png")
     return 0
 
 

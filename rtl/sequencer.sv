@@ -2,8 +2,9 @@
 
 // The sequencer runs one write of the column at a time. An accepted start wakes
 // the analog and selects the addressed cell, and 22 cycles later it arms
-// injection. The synchronised stop latch or the timeout ends the write, the loop
-// stays closed for 20 cycles of readback, and the macro goes back to sleep.
+// injection. The synchronised stop latch or the timeout ends the write and marks
+// the cell written, the loop stays closed for 20 cycles of readback, and the
+// macro goes back to sleep.
 module sequencer (
   input  logic       clk,
   input  logic       rst_n,
@@ -43,9 +44,13 @@ module sequencer (
   logic [7:0]  written;
 
   // stopped synchroniser
+  // While inj_en is low the stop latch passes comp straight to stopped, and
+  // comp pulses as cgbus rises at wake. The synchroniser is held clear until
+  // injection is armed, so such a pulse late in the wake cannot carry into INJECT.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) stopped_sync <= 2'b00;
-    else        stopped_sync <= {stopped_sync[0], stopped};
+    if (!rst_n)       stopped_sync <= 2'b00;
+    else if (!inj_en) stopped_sync <= 2'b00;
+    else              stopped_sync <= {stopped_sync[0], stopped};
   end
 
   // Write steps. In WAKE, INJECT and HOLD, cycles equals the number of edges
@@ -103,6 +108,7 @@ module sequencer (
           end else if (cycles == TIMEOUT_CYCLES) begin
             state   <= STOP;
             inj_en  <= 1'b0;
+            written <= written | sel;
             timeout <= 1'b1;
           end else begin
             cycles <= cycles + 16'd1;

@@ -1,0 +1,268 @@
+"""The model bench: block runs at one corner, the model's prediction, and the program deck beside it."""
+
+import argparse
+import concurrent.futures
+import math
+import os
+import pathlib
+import re
+import sys
+
+from measure.program import figures as program_figures
+from measure.waves import WaveError, Waves
+
+from . import error
+from .spice import ROOT, SimulationError, Setup, inline, run, split_deck
+
+DECKS = pathlib.Path(__file__).resolve().parent / "decks"
+BENCHES = ROOT / "benches"
+
+# The injection model's charge monitor: V(qmon) = Q_inj / cmon
+MONITOR_CAPACITANCE = 10e-15
+
+# The ramp that program_fast sets, V/s
+FAST_SLOPE = 5e3
+
+# Noise is integrated from here, about the time between two writes of a cell,
+# so slower drift counts as offset, not as repeatability
+NOISE_FROM_HZ = 100
+
+# Where the loop noise run must find cgbus, V
+LOOP_NOISE_RANGE = (0.8, 1.3)
+
+PROGRAM_PLAN = [(2, "09"), (5, "12")]
+TARGET_LABELS = {"09": error.TARGET_LOW, "12": error.TARGET_HIGH}
+NOISE_LINE = re.compile(r"^\s*onoise_total[._](\S+)\s*=\s*(\S+)\s*$")
+
+
+def parameters(**values):
+    lines = []
+    for name, value in values.items():
+        lines += [f".param {name} = {value:.9g}", f".csparam {name} = {value:.9g}"]
+    return "\n".join(lines)
+
+
+def block_deck(setup, name, deck, **values):
+    title, circuit, control = split_deck(inline(DECKS / deck, setup.cells))
+    return run(setup, name, title, parameters(**values) + "\n" + circuit, control)
+
+
+def loop_deck(setup, name, control_file, **values):
+    """The loop_ac bench's circuit under a control block of the model's own."""
+    title, circuit, _ = split_deck(inline(BENCHES / "loop_ac.sp", setup.cells))
+    control = (DECKS / control_file).read_text()
+    return run(setup, name, f"model {name}: {title}", parameters(**values) + "\n" + circuit, control)
+
+
+def corner_value(name):
+    value = os.environ.get(f"SIGNOFF_{name}")
+    if value is None:
+        raise SimulationError(f"SIGNOFF_{name} is not set: the model bench must run under signoff")
+    return float(value)
+
+
+def setup_vneg():
+    return corner_value("VNEG")
+
+
+def setup_vdd():
+    return corner_value("VDD")
+
+
+def coupling_device():
+    """The cell's coupling capacitor line, device and size, as spice/fgcell.spice draws it."""
+    for line in (ROOT / "spice" / "fgcell.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == "xccg":
+            return " ".join(words[3:])
+    raise SimulationError("spice/fgcell.spice has no XCcg line")
+
+
+def cell(setup):
+    title, circuit, control = split_deck(inline(DECKS / "cell.sp", setup.cells))
+    circuit = circuit.replace("CCG_DEVICE", coupling_device())
+    found = run(setup, "cell", title, circuit, control)
+    return found["ccg_ff"] * 1e-15, found["gate_share"]
+
+
+def loop_noise(setup, crossover):
+    """V_cg noise of the closed loop, from NOISE_FROM_HZ to the loop's crossover, and cgbus's level."""
+    log = setup.folder / "loop_noise" / "loop_noise.log"
+    found = loop_deck(setup, "loop_noise", "loop_noise.control", noise_from=NOISE_FROM_HZ, noise_to=crossover)
+    if not LOOP_NOISE_RANGE[0] < found["cgbus_v"] < LOOP_NOISE_RANGE[1]:
+        raise SimulationError(f"loop_noise: cgbus sits at {found['cgbus_v']:.4f} V, outside "
+                              f"{LOOP_NOISE_RANGE[0]} to {LOOP_NOISE_RANGE[1]} V")
+    kept, left_out = noise_contributions(log.read_text(errors="replace"), "loop_noise")
+    return kept, left_out, found["cgbus_v"]
+
+
+def noise_contributions(text, name):
+    """Integrated output noise of each device, V rms, and the devices left out.
+
+    The kit gives a fully-on nfet_g5v0d10v5 negative thermal noise, which shows
+    as a negative or undefined total. Only such devices are left out; any other
+    is an error."""
+    totals = {}
+    for line in text.splitlines():
+        match = NOISE_LINE.match(line)
+        if match:
+            totals[match.group(1)] = match.group(2)
+    devices = [key for key in totals
+               if not any(key.startswith(other + "_") or key.startswith(other + ".") for other in totals if other != key)]
+    if not devices:
+        raise SimulationError(f"{name}: no device noise was printed")
+    kept, left_out = {}, []
+    for device in devices:
+        try:
+            value = float(totals[device])
+        except ValueError:
+            raise SimulationError(f"{name}: noise of {device} reads '{totals[device]}'") from None
+        if math.isfinite(value) and value >= 0:
+            kept[device] = value
+        elif "nfet_g5v0d10v5" in device:
+            left_out.append(device)
+        else:
+            raise SimulationError(f"{name}: {device} has a noise total of {value}")
+    return kept, left_out
+
+
+def program(setup, folder_name="program"):
+    """The program bench's own deck at this corner, measured as the program bench measures it."""
+    title, circuit, control = split_deck(inline(BENCHES / "program.sp", setup.cells))
+    run(setup, folder_name, title, circuit, control, timeout=3600)
+    try:
+        return program_figures(Waves.read(setup.folder / folder_name / "program_waves.txt"), PROGRAM_PLAN)
+    except WaveError as problem:
+        raise SimulationError(f"program: {problem}") from None
+
+
+def characterise(setup):
+    """Every block figure that the model takes, from runs at this corner."""
+    coupling, gate_share = cell(setup)
+
+    gains = []
+    for label, target in TARGET_LABELS.items():
+        found = block_deck(setup, f"ota_gain_{label}", "ota_gain.sp", target=target)
+        if abs(found["cgbus_v"] - target) > 0.01:
+            raise SimulationError(f"ota_gain_{label}: cgbus sits at {found['cgbus_v']:.4f} V, not at {target} V")
+        gains.append(10 ** (found["gain_db"] / 20))
+
+    loop = run_loop_ac(setup)
+    stop = block_deck(setup, "stop_path", "stop_path.sp", target=error.TARGET_HIGH)
+    if stop["drain_armed"] > 0.9 * setup_vneg():
+        raise SimulationError(f"stop_path: the drain sits at {stop['drain_armed']:.3f} V while armed, not on vneg")
+    if stop["tail_share"] > 0.01:
+        raise SimulationError(f"stop_path: injection goes on 1 us after the stop ({stop['tail_share']:.3f} of it)")
+    injection = stop["injection_rate"] * MONITOR_CAPACITANCE
+
+    contributions, left_out, noise_level = loop_noise(setup, loop["crossover_mhz"] * 1e6)
+    sigma_loop = math.sqrt(sum(value ** 2 for value in contributions.values()))
+
+    offsets, delays_nominal, delays_fast, comparator_noises = [], [], [], []
+    for (label, target), gain in zip(TARGET_LABELS.items(), gains):
+        slope = injection * error.charge_gain(coupling, gate_share, gain)
+        found = block_deck(setup, f"comparator_ramp_{label}", "comparator_ramp.sp",
+                           target=target, slope_nominal=slope, slope_fast=FAST_SLOPE)
+        offsets.append(found["offset_mv"] * 1e-3)
+        delays_nominal.append(found["delay_nominal_ns"] * 1e-9)
+        delays_fast.append(found["delay_fast_ns"] * 1e-9)
+        found = block_deck(setup, f"comparator_noise_{label}", "comparator_noise.sp",
+                           target=target, offset_guess=offsets[-1], noise_from=NOISE_FROM_HZ)
+        if found["bracket_ok"] != 1:
+            raise SimulationError(f"comparator_noise_{label}: the trip point is not within 2 mV of the slow ramp's")
+        if not 0.2 < found["comp_at_trip"] / setup_vdd() < 0.8:
+            raise SimulationError(f"comparator_noise_{label}: comp sits at {found['comp_at_trip']:.3f} V on the "
+                                  "trip point, outside the linear range")
+        comparator_noises.append(found["onoise_total"] / found["gain_dc"])
+
+    blocks = error.Blocks(
+        offset=tuple(offsets), delay_nominal=tuple(delays_nominal), delay_fast=tuple(delays_fast),
+        slope_fast=FAST_SLOPE, stop_delay=stop["stop_delay_ns"] * 1e-9, gain=tuple(gains),
+        crossover=loop["crossover_mhz"] * 1e6, coupling=coupling, gate_share=gate_share, injection=injection,
+        comparator_noise=tuple(comparator_noises), loop_noise=(sigma_loop, sigma_loop))
+    return blocks, (noise_level, contributions), sorted(left_out)
+
+
+def run_loop_ac(setup):
+    title, circuit, control = split_deck(inline(BENCHES / "loop_ac.sp", setup.cells))
+    return run(setup, "loop_ac", title, circuit, control)
+
+
+def report(blocks, predicted, contributions, left_out, measured):
+    """Figures, as name = value lines, and the notes beside them."""
+    lines = []
+
+    def figure(name, value):
+        lines.append(f"{name} = {value:.6g}")
+
+    for label, target in TARGET_LABELS.items():
+        figure(f"error_{label}_mv", 1e3 * error.stop_error(blocks, target))
+    for label, target in TARGET_LABELS.items():
+        figure(f"fast_error_{label}_mv", 1e3 * error.stop_error(blocks, target, blocks.slope_fast))
+    figure("stop_error_mv", 1e3 * predicted["stop_error"])
+    figure("fast_stop_error_mv", 1e3 * predicted["fast_stop_error"])
+    figure("repeatability_uv", 1e6 * predicted["repeatability"])
+    figure("ramp_v_per_ms", 1e-3 * error.ramp(blocks, error.TARGET_HIGH))
+
+    for index, label in enumerate(TARGET_LABELS):
+        figure(f"offset_{label}_mv", 1e3 * blocks.offset[index])
+        figure(f"delay_{label}_ns", 1e9 * blocks.delay_nominal[index])
+        figure(f"delay_fast_{label}_ns", 1e9 * blocks.delay_fast[index])
+        figure(f"ota_gain_{label}_db", 20 * math.log10(blocks.gain[index]))
+        figure(f"comparator_noise_{label}_uv", 1e6 * blocks.comparator_noise[index])
+    figure("stop_delay_ns", 1e9 * blocks.stop_delay)
+    figure("crossover_mhz", 1e-6 * blocks.crossover)
+    figure("coupling_ff", 1e15 * blocks.coupling)
+    figure("gate_share", blocks.gate_share)
+    figure("injection_na", 1e9 * blocks.injection)
+
+    noise_level, kept = contributions
+    figure("loop_noise_uv", 1e6 * blocks.loop_noise[0])
+    figure("loop_noise_cgbus_v", noise_level)
+    lines.append("Noise figures are estimates from .noise: ngspice's devices make no noise in a transient.")
+    largest = sorted(kept.items(), key=lambda item: item[1], reverse=True)[:5]
+    lines.append(f"Largest V_cg noise at cgbus {noise_level:.3f} V (uV rms): "
+                 + ", ".join(f"{device} {1e6 * value:.1f}" for device, value in largest))
+    for device in left_out:
+        lines.append(f"Left out as negative noise of a fully-on switch: {device}")
+
+    if measured is not None:
+        predicted_pair = {label: error.stop_error(blocks, target) for label, target in TARGET_LABELS.items()}
+        transistor_pair = {label: 1e-3 * measured[f"error_{label}_mv"] for label in TARGET_LABELS}
+        for label in TARGET_LABELS:
+            figure(f"program_error_{label}_mv", 1e3 * transistor_pair[label])
+        figure("program_ramp_v_per_ms", measured["ramp_v_per_ms"])
+        figure("agreement_mv", 1e3 * error.agreement(predicted_pair, transistor_pair))
+    return lines
+
+
+def write_curve(path, predicted):
+    with open(path, "w") as handle:
+        handle.write("target_v,error_mv,fast_error_mv\n")
+        for target, nominal, fast in zip(predicted["grid"], predicted["nominal"], predicted["fast"]):
+            handle.write(f"{target:.3f},{1e3 * nominal:.6f},{1e3 * fast:.6f}\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.bench", description=__doc__)
+    parser.add_argument("config", help="the configuration whose [spice] settings every deck takes")
+    args = parser.parse_args(argv)
+    try:
+        setup = Setup(args.config, os.environ.get("SIGNOFF_HEADER", ""), os.environ.get("SIGNOFF_NETLIST", ""),
+                      os.environ.get("SIGNOFF_DIR", ""))
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
+            transistors = side.submit(program, setup)
+            blocks, contributions, left_out = characterise(setup)
+            predicted = error.prediction(blocks)
+            measured = transistors.result()
+        write_curve(setup.folder / "stop_error_curve.csv", predicted)
+        for line in report(blocks, predicted, contributions, left_out, measured):
+            print(line)
+    except (SimulationError, error.ModelError, OSError) as problem:
+        print(f"model bench: {problem}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
