@@ -7,8 +7,10 @@ under feedback that holds its injection transistor's source still, and stops
 when the control gate reaches vtarg. In this release the OTA, comparator
 and bias are drawn, and every whole-circuit figure below comes from their
 extracted layouts together with the schematics of the cells, switches and
-level shifter. Each figure names the run that made it and what was
-simulated.
+level shifter. A Python model of the write (model/) predicts the stop error
+over the whole target range from the blocks' own figures, and the sequencer
+(rtl/sequencer.sv) has been through the kit's stock OpenROAD flow. Each
+figure names the run that made it and what was simulated.
 
 Operating conditions
 --------------------
@@ -73,9 +75,44 @@ Pins
        While inj_en is low it follows comp, so it pulses for about 5 ns as
        cgbus rises at wake
 
-The sequencer (rtl/sequencer.sv) runs these pins from a start request. It adds
-``rewrite`` (in), and ``busy``, ``done``, ``at_target``, ``timeout`` and
-``refused`` (out).
+The sequencer (rtl/sequencer.sv) runs pd, sel and inj_en from a start
+request and watches ``stopped`` through a two-flop synchroniser, which is
+held clear while inj_en is low. Its own pins are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - clk
+     - in
+     - 10 MHz from the host
+   * - rst_n
+     - in
+     - asynchronous reset, low active; clears every written flag
+   * - start, addr[2:0]
+     - in
+     - a one-cycle start writes cell addr
+   * - rewrite
+     - in
+     - with start, allows a write to a cell that has been written
+   * - busy
+     - out
+     - high from an accepted start until the macro sleeps again
+   * - done
+     - out
+     - the last write stopped on the comparator
+   * - at_target
+     - out
+     - the last write stopped within 5 cycles of arm, so the cell was
+       already at or above its target
+   * - timeout
+     - out
+     - the last write ran 65535 cycles (6.55 ms) without a stop
+   * - refused
+     - out
+     - the last start named a written cell without rewrite
 
 A write
 -------
@@ -105,25 +142,48 @@ A write
      -
      - pd rises, every cell returns to vcg_read
 
-Every write adds charge and there is no erase. So the sequencer keeps a
-written flag for each cell, set by done or at_target, and refuses a start to a
-written cell unless rewrite is high (refused is set). The flags are cleared
-only by reset. After a reset the sequencer no longer knows which cells were
-written, so the user must not start a cell that holds its target again, and
-must set rewrite only to raise a target on purpose.
+The program bench shows a whole write of each target at tt:
+
+.. image:: figures/program_tt.png
+   :alt: cgbus ramping to 0.9 V and then to 1.2 V, with inj_en, stopped and the selects
+
+Rules of use
+------------
+
+Every write adds charge and there is no erase, so a cell can only be moved
+up. The sequencer keeps a written flag for each cell, set when a write ends
+with done, at_target or timeout, and refuses a start to a written cell
+unless rewrite is high (refused is set, and the last status is kept).
+
+- Write each cell once after reset. A second write of a finished cell would
+  add the charge of one comparator and stop delay again, S (t_comp + t_stop)
+  in the error model, about 0.13 mV at tt, and more with every repeat.
+- Set rewrite only to raise a target on purpose. The new target must lie
+  above the cell's present value, because a cell that is already above it
+  trips at once and reports at_target with nothing undone.
+- at_target means the cell was at or above its target when injection was
+  armed. Its value is whatever it held before, not the new target.
+- A timeout means the cell injected for 6.55 ms without reaching its target
+  (a target above the ramp's reach, or a fault). The cell's charge has moved
+  by an unknown amount, and its written flag is set, so it is refused
+  without rewrite. Read it before writing it again.
+- rst_n clears every written flag. After a reset the sequencer no longer
+  knows which cells were written, so the host must keep that record.
 
 Performance
 -----------
 
-From ``.ci/run`` on a clean clone of commit 722db99, which ran ``signoff run``
-on each configuration. signoff/alyinject.toml ended SIGNOFF OPEN with every
-transistor row met, and ota, comparator and bias each ended SIGNOFF PASS.
-Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors
-high), ff_hot (1.98 V, 85 C, low), vneg = -2.5 V. "Extracted core" is the
-whole circuit with the OTA, comparator and bias from their layouts
-(capacitance only). A block named as extracted was simulated alone from its
-layout. The OTA's own bench feeds it a 7 uA bias, the low end of what the
-bias block gives.
+From ``.ci/run`` on a clean clone of commit bb1e154 with an empty HOME, which
+ran ``signoff run`` on each configuration. Each of signoff/alyinject.toml,
+ota.toml, comparator.toml and bias.toml ended SIGNOFF PASS, with nothing on
+the pending list. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
+resistors and capacitors high), ff_hot (1.98 V, 85 C, low), vneg = -2.5 V.
+"Extracted core" is the whole circuit with the OTA, comparator and bias from
+their layouts (capacitance only) and the rest from its schematic. A block
+named as extracted was simulated alone from its layout. "Model" is the error
+model on block figures that the model bench simulated at that corner. The
+OTA's own bench feeds it a 7 uA bias, the low end of what the bias block
+gives. Stretch rows are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -143,7 +203,7 @@ bias block gives.
      - extracted core
      - program
    * - Signed stop error, 0.9 V / 1.2 V write (mV)
-     -
+     - 
      - +0.15 / +0.13
      - +0.07 / +0.09
      - +0.17 / +0.20
@@ -152,19 +212,33 @@ bias block gives.
    * - Stop-error sigma, 1.2 V write, 20 mismatch samples (mV)
      - 1.2
      - 0.62
-     -
-     -
+     - 
+     - 
      - extracted core
      - program
-   * - Ramp (V/ms)
-     -
-     - 2.01
-     - 1.31
-     - 3.38
+   * - Stop error at 5 V/ms, worst of both writes (mV)
+     - 3 (stretch)
+     - 0.32
+     - 0.36
+     - 0.27
      - extracted core
-     - program
+     - program_fast
+   * - Signed stop error at 5 V/ms, 0.9 V / 1.2 V write (mV)
+     - 
+     - +0.32 / +0.30
+     - +0.34 / +0.36
+     - +0.27 / +0.27
+     - extracted core
+     - program_fast
+   * - Ramp, program / program_fast (V/ms)
+     - 
+     - 2.01 / 5.00
+     - 1.31 / 4.98
+     - 3.38 / 5.00
+     - extracted core
+     - program, program_fast
    * - Readback offset, drain parked (mV)
-     -
+     - 
      - -19.1
      - -16.5
      - -23.4
@@ -178,7 +252,7 @@ bias block gives.
      - extracted core
      - program
    * - Writes ended by done / timeouts
-     -
+     - 
      - 2 / 0
      - 2 / 0
      - 2 / 0
@@ -186,16 +260,16 @@ bias block gives.
      - program
    * - Loop phase margin at -20 / 85 C (deg)
      - 55
-     - 66.7 / 67.8
-     - 65.8 / 67.7
-     - 66.7 / 67.5
+     - 67.5 / 68.8
+     - 67.1 / 68.3
+     - 67.5 / 67.9
      - extracted core
      - loop_ac
    * - Loop crossover at -20 / 85 C (MHz)
-     -
-     - 13.7 / 13.4
-     - 11.1 / 11.0
-     - 17.1 / 16.9
+     - 
+     - 13.9 / 13.7
+     - 11.2 / 11.2
+     - 17.3 / 17.4
      - extracted core
      - loop_ac
    * - OTA unity-gain bandwidth into 2 pF at -20 / 85 C (MHz)
@@ -229,17 +303,188 @@ bias block gives.
    * - Comparator trip-point sigma at 1.2 V, 20 mismatch samples (mV)
      - 1.2
      - 0.79
-     -
-     -
+     - 
+     - 
      - extracted comparator
      - comparator_tran
    * - Power-down current, both rails (nA)
      - 500 at ff_hot
-     -
-     -
+     - 
+     - 
      - 203
      - extracted core
      - powerdown
+   * - Model against transistors, worst of both targets (mV)
+     - 0.5
+     - 0.04
+     - 0.04
+     - 0.06
+     - model and extracted core
+     - model
+   * - Predicted stop error, worst over 0.9 to 1.2 V (mV)
+     - 1.5 at tt, 3 at every corner
+     - 0.17
+     - 0.12
+     - 0.23
+     - model
+     - model
+   * - Repeatability sigma, worst over 0.9 to 1.2 V (uV, an estimate)
+     - 340 (stretch)
+     - 259
+     - 248
+     - 296
+     - model
+     - model
+
+The programming loop, broken at the OTA output with the drain on vneg
+(loop_ac at tt and 27 C, extracted core, from ``make plots``):
+
+.. image:: figures/loop_gain_tt.png
+   :alt: loop gain and phase of the programming loop at tt
+
+The sequencer's rows sit at one corner, because an RTL simulation has no
+process corner and the flow times its own slow and fast corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+     - Bench
+   * - Testbench failures (385 checks)
+     - 0
+     - 0
+     - sequencer_bench
+   * - Unknown output bits after reset, over 131826 clock edges
+     - 0
+     - 0
+     - sequencer_reset
+   * - Routing violations
+     - 0
+     - 0
+     - sequencer_flow
+   * - Worst setup slack, slow / fast corner, 5 % derate, 100 ns clock (ns)
+     - 0
+     - 9.48 / 9.75
+     - sequencer_flow
+   * - Worst hold slack, slow / fast corner (ns)
+     - 0
+     - 0.81 / 0.22
+     - sequencer_flow
+
+The worst setup path is the 10 ns bound on the asynchronous ``stopped``
+input into the synchroniser, which the constraints set in place of a clocked
+budget. The flow placed 276 cells and 102 tap cells in a 100 x 100 um die on
+sky130hd, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
+Liberty of the kit.
+
+Error model
+-----------
+
+The model (model/error.py) refers everything to V_cg. For a target V_T and a
+ramp S,
+
+    e(V_T) = V_os(V_T) + S (t_comp(S) + t_stop) + S / (2 pi f_c)
+
+with S = I_inj / (C_cg (1 + C_T / (A C_cg))). V_os is the comparator's trip
+point less the target, found on a 0.2 V/ms ramp, t_comp its delay from the
+crossing of that trip point at the write's own ramp and at 5 V/ms, t_stop
+the charge that the cell still takes after comp rises, counted as time at the
+steady injection rate, f_c the loop's crossover, A the OTA's gain with cgbus
+at the target, and C_cg and C_T the coupling capacitor and the floating
+gate's total capacitance. Each figure comes from a run of the blocks inside
+the model bench at the same corner, on the same netlists as the program
+bench. Values between the two characterised targets lie on a straight line.
+The bench also runs the program deck itself and compares.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Model figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Comparator trip point less target, 0.9 / 1.2 V (mV)
+     - +0.022 / +0.022
+     - -0.011 / -0.001
+     - +0.028 / +0.028
+   * - Comparator delay at the write's ramp, 0.9 / 1.2 V (ns)
+     - 61.5 / 61.2
+     - 73.5 / 72.6
+     - 49.6 / 49.4
+   * - Comparator delay at 5 V/ms, 0.9 / 1.2 V (ns)
+     - 57.5 / 57.3
+     - 67.9 / 67.5
+     - 47.6 / 47.4
+   * - Stop path, as charge after comp rises (ns)
+     - 2.1
+     - 2.7
+     - 1.8
+   * - OTA gain, cgbus at 0.9 / 1.2 V (dB)
+     - 61.4 / 62.7
+     - 63.1 / 63.6
+     - 58.2 / 60.3
+   * - Loop crossover (MHz)
+     - 13.8
+     - 11.2
+     - 17.4
+   * - C_cg (fF) and C_cg / C_T
+     - 400 and 0.985
+     - 453 and 0.989
+     - 352 and 0.980
+   * - Injection current (nA)
+     - 0.806
+     - 0.594
+     - 1.188
+   * - Ramp, model / program bench (V/ms)
+     - 2.011 / 2.011
+     - 1.312 / 1.311
+     - 3.375 / 3.377
+   * - Stop error, 0.9 V, model / transistors (mV)
+     - +0.173 / +0.146
+     - +0.108 / +0.085
+     - +0.233 / +0.170
+   * - Stop error, 1.2 V, model / transistors (mV)
+     - +0.173 / +0.134
+     - +0.117 / +0.076
+     - +0.232 / +0.198
+   * - Stop error at 5 V/ms, 0.9 / 1.2 V, model (mV)
+     - +0.377 / +0.377
+     - +0.414 / +0.421
+     - +0.321 / +0.320
+   * - Comparator input noise, 0.9 / 1.2 V (uV rms)
+     - 22.1 / 21.7
+     - 23.3 / 22.0
+     - 25.2 / 24.9
+   * - V_cg noise of the closed loop (uV rms)
+     - 258
+     - 247
+     - 295
+
+The transistor values in this table come from the program deck that the
+model bench runs itself. At ss_cold they differ from the program bench's own
+(+0.069 / +0.095 mV) by up to 0.02 mV, although the circuit is the same (see
+the design notes). The model is high by 0.02 to 0.06 mV at every corner,
+which is within the 0.5 mV of the specification. At 5 V/ms the model
+predicts +0.38, +0.42 and +0.32 mV where the program_fast bench measured
++0.32, +0.36 and +0.27 mV (worst of both writes at tt, ss_cold and ff_hot).
+
+Repeatability is sqrt(sigma_comp^2 + sigma_loop^2). Both terms are
+estimates from ``.noise``, because ngspice's devices make no noise in a
+transient, integrated from 100 Hz (about the time between two writes of a
+cell) to the comparator's whole band and to the loop's crossover. The loop
+term dominates. At tt its largest parts are the iprog source in the bias
+block (XMP4, 129 uV), the injection transistor itself (104 uV), the vsref
+divider's diode (XMN3, 80 uV) and each of the three fingers of the OTA's
+output-side folding sink (XMN2, 43 uV each). The names are the schematic's,
+matched to the extracted devices by their nets. The fully-on g5v0d10v5 nFETs of the drain switch have negative
+thermal noise in the kit's model and are left out. The loop run keeps the
+stored charge of loop_ac, so cgbus sits at 1.07, 0.97 and 1.18 V at the
+three corners.
+
+.. image:: figures/model_stop_error.png
+   :alt: predicted stop error against target at each corner, at the nominal ramp and at 5 V/ms
 
 Reading a cell
 --------------
@@ -248,7 +493,10 @@ A read sees the floating gate moved by Ccg/C_T of any change of vcg_read, so
 vcg_read and vread are references that must not follow vdd. At vcg_read =
 1.5 V and vread = 0.55 V both targets read in subthreshold at every corner.
 Each read current changes by about -1.5 to -2.2 % for each mV of vcg_read,
-which is the read sensitivity measured in the program bench.
+which is the read sensitivity measured in the program bench. For example, a
+cell written to 1.2 V reads 4.9 nA at tt, and 10 mV of error on vcg_read
+moves that by about 18 %. A read takes the current of Mread (w 0.5, l 4) with
+its source on vread and its drain held at 0 V by the reader.
 
 .. list-table::
    :header-rows: 1
@@ -282,10 +530,20 @@ which is the read sensitivity measured in the program bench.
      - extracted core
      - program
 
+The read curve comes from the read_curve bench, which writes cell 2 to
+0.9 V and cell 5 to 1.2 V without a ramp (their charge preset so that V_cg
+sits exactly at the target at injection bias), puts the macro to sleep and
+sweeps vcg_read from 1.30 to 1.55 V over 1 ms. At 1.5 V it reads 0.0107 and
+4.86 nA at tt, within 0.3 % of the program bench's reads
+(``make plots``, extracted core):
+
+.. image:: figures/read_curve_tt.png
+   :alt: read current of the 0.9 V and 1.2 V cells against vcg_read at tt
+
 Area
 ----
 
-The drawn blocks, as ``signoff run`` measured them on the same commit. The
+The drawn blocks, as ``signoff run`` measured them on commit bb1e154. The
 cells, switches, level shifter and compensation capacitor are not drawn in
 this release, so the macro's own area is not known yet.
 

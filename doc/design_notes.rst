@@ -334,3 +334,15 @@ the old RTL: 4 failures in the sweep of the pulse over the 22 wake edges,
 at edges 21 and 22). The synchroniser is now held clear while inj_en is low,
 so it starts clean at arm. The latency from a stop to the state machine (the
 next edge plus two) and the 5-cycle at_target window are unchanged.
+
+The model bench's own program run
+---------------------------------
+The model bench runs the program deck itself, on the same netlists, and at
+first its stop errors at ss_cold differed from the program bench's by up to
+0.02 mV (+0.085 and +0.076 mV against +0.069 and +0.095 mV), while tt and
+ff_hot agreed to every printed digit. Running the program bench's own deck
+from the CI run of commit bb1e154 with the model bench's ``.spiceinit`` gave
+the model bench's values, and adding ``set ng_nomodcheck``, which signoff
+sets for its own runs, gave the program bench's exactly. The model bench now
+sets it too. So the stop error at ss_cold carries about 0.02 mV of numerical
+spread between two equally valid simulator settings, far below the limits.

@@ -7,8 +7,7 @@ worked by hand. A second reading of the plan added case 7. Cases 8 to 12 come
 from a review of the plan's later stages (the drawn core, the model and the
 logic flow), and cases 13 to 16 from a review of the first cut's netlists and
 waveforms. The table says how the design answers each case and which run
-shows it. Cases whose part comes with the error model or the sequencer's
-sign-off benches name that part, which is not built yet.
+shows it.
 
 .. list-table::
    :header-rows: 1
@@ -48,7 +47,8 @@ sign-off benches name that part, which is not built yet.
      - minor
      - The sequencer arms first and reports at_target when ``stopped``
        arrives within 5 cycles of arm.
-     - sequencer testbench (not yet a sign-off bench; listed as pending)
+     - sequencer_bench, cases "cell at target when armed" and "cell at
+       target at arm" (comp high at arm, 50 ns after, and over arm)
    * - 4
      - Arming at 20 cycles is exactly the 2 us wake limit, so a design that
        only just meets the limit could arm while comp is still invalid and
@@ -102,7 +102,10 @@ sign-off benches name that part, which is not built yet.
      - The model prints its worst predicted stop error over 0.9 to 1.2 V,
        held by model_stop_error_typ and model_stop_error, and the planted
        fault names model_stop_error_typ.
-     - the error model and its fault (not built yet, pending)
+     - the model bench at every corner; the planted fault
+       comparator_load_link (a first_p load link drawn to the wrong strip)
+       moves model.stop_error_mv to 31.7 mV at tt while model.agreement_mv
+       stays at 0.04 mV, and model_stop_error_typ catches it
    * - 10
      - A slip patched into a drawn block's schematic reaches no simulation,
        because the benches run the netlist extracted from the unpatched GDS.
@@ -110,8 +113,9 @@ sign-off benches name that part, which is not built yet.
      - Circuit faults go into blocks that stay schematic, or patch the
        layout script and rebuild the GDS in the fault's build step. The
        layout fault does the latter.
-     - the comparator's planted layout fault, caught by lvs; the model fault
-       (not built yet, pending)
+     - the comparator's planted layout fault, caught by lvs;
+       comparator_load_link patches the layout script and the schematic and
+       rebuilds the comparator's GDS in its build step
    * - 11
      - A resistor drawn as series strips extracts about 11 % high, because
        each strip adds its heads. The bias current falls 15 to 19 %, the
@@ -130,7 +134,8 @@ sign-off benches name that part, which is not built yet.
      - minor (stretch row)
      - sigma_loop from .noise of the closed loop, with the largest
        contributions printed.
-     - the error model (not built yet, pending)
+     - the model bench at every corner (``model.loop_noise_uv`` and the
+       largest contributions in its log)
    * - 13
      - The isolated p-well and deep n-well junctions of the level shifter
        and drain switch were left out. Without area the kit's diode is a
@@ -148,18 +153,19 @@ sign-off benches name that part, which is not built yet.
      - minor
      - The datasheet states the pin's behaviour. The testbench's model is to
        follow the transistor latch, pulse at wake included.
-     - datasheet pin table; the sequencer's sign-off bench (not built yet,
-       pending)
+     - datasheet pin table; sequencer_bench, with the pulse in every wake
+       and swept over each of the 22 wake edges
    * - 15
      - A write that times out leaves its cell's written flag clear, so the
        next start to it is taken without rewrite.
      - minor
-     - A timeout is to set the written flag as done and at_target do.
-     - the sequencer's sign-off bench (not built yet, pending)
+     - A timeout sets the written flag as done and at_target do.
+     - sequencer_bench, case "timed-out cell refused without rewrite, taken
+       with it"
    * - 16
      - The comparator bench measures delay from the nominal crossing, so a
        sample's offset reads as delay.
      - minor
      - The model takes the delay from the crossing of the trip point found
        on a slow ramp.
-     - the error model (not built yet, pending)
+     - the model bench's comparator runs at every corner

@@ -44,7 +44,9 @@ class Setup:
         return "\n".join(lines)
 
     def spiceinit(self):
-        lines = self.init + ["set ngbehavior=hsa", "set numdgt=10"]
+        # ng_nomodcheck as in signoff's own runs: without it the program deck at
+        # ss_cold gives stop errors 0.02 mV away from the program bench's.
+        lines = self.init + ["set ngbehavior=hsa", "set ng_nomodcheck", "set numdgt=10"]
         lines += [f"osdi '{path}'" for path in self.osdi]
         return "\n".join(lines) + "\n"
 

@@ -26,51 +26,69 @@ sequencer only selects the cell, waits out the wake-up, arms, and reports the re
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 722db99, which ran `signoff run` on each
-configuration in signoff/. signoff/alyinject.toml ended SIGNOFF OPEN with every transistor row met and only
-the parts still to be built pending, and signoff/ota.toml, comparator.toml and bias.toml each ended
-SIGNOFF PASS. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and
+Every figure below is from `.ci/run` on a clean clone of commit bb1e154 with an empty HOME, which ran
+`signoff run` on each configuration in signoff/. signoff/alyinject.toml, ota.toml, comparator.toml and
+bias.toml each ended SIGNOFF PASS, with nothing on the pending list, and all four planted faults were
+caught. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and
 ff_hot (1.98 V, 85 C, low), with vneg = -2.5 V. The sigma rows run at tt only, the power-down row at ff_hot
-only, as the specification names them.
+only, as the specification names them. Stretch rows are printed and gate nothing.
 
 The Source column says what was simulated. "Extracted core" means the whole circuit with the OTA, comparator
 and bias from their drawn layouts (capacitance only) and the cells, switches and level shifter from their
 schematics with estimated wire loads. "Extracted block" means that block's layout alone, in its own
-configuration.
+configuration. "Model" means the error model (model/) on block figures that the model bench simulated on
+the extracted core at the same corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
 | Stop error, worst of 0.9 V and 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.15 | 0.09 | 0.20 | extracted core | program |
 | Signed stop error, 0.9 V / 1.2 V write (mV) |  | +0.15 / +0.13 | +0.07 / +0.09 | +0.17 / +0.20 | extracted core | program |
 | Stop-error sigma, 1.2 V write, 20 mismatch samples (mV) | 1.2 | 0.62 |  |  | extracted core | program |
-| Ramp (V/ms) |  | 2.01 | 1.31 | 3.38 | extracted core | program |
+| Stop error at 5 V/ms, worst of both writes (mV) | 3 (stretch) | 0.32 | 0.36 | 0.27 | extracted core | program_fast |
+| Ramp, program / program_fast (V/ms) |  | 2.01 / 5.00 | 1.31 / 4.98 | 3.38 / 5.00 | extracted core | program, program_fast |
 | Readback offset, drain parked (mV) |  | -19.1 | -16.5 | -23.4 | extracted core | program |
 | Active current, both rails (uA) | 700 at tt | 247 | 170 | 372 | extracted core | program |
 | Writes ended by done / timeouts |  | 2 / 0 | 2 / 0 | 2 / 0 | extracted core | program |
-| Loop phase margin at -20 / 85 C (deg) | 55 | 66.7 / 67.8 | 65.8 / 67.7 | 66.7 / 67.5 | extracted core | loop_ac |
-| Loop crossover at -20 / 85 C (MHz) |  | 13.7 / 13.4 | 11.1 / 11.0 | 17.1 / 16.9 | extracted core | loop_ac |
+| Loop phase margin at -20 / 85 C (deg) | 55 | 67.5 / 68.8 | 67.1 / 68.3 | 67.5 / 67.9 | extracted core | loop_ac |
+| Loop crossover at -20 / 85 C (MHz) |  | 13.9 / 13.7 | 11.2 / 11.2 | 17.3 / 17.4 | extracted core | loop_ac |
 | OTA unity-gain bandwidth into 2 pF at -20 / 85 C (MHz) | 25 | 37.8 / 31.3 | 36.7 / 30.9 | 37.9 / 31.3 | extracted block | ota_ac |
 | Wake, power-down release to ready (us) | 2 | 0.93 | 0.48 | 1.12 | extracted core | wake |
 | Bias start-up to 95 %, in the macro (us) | 2 | 0.018 | 0.026 | 0.015 | extracted core | wake |
 | Bias start-up to 95 %, bias alone (us) | 2 | 0.023 | 0.033 | 0.018 | extracted block | bias_start |
 | Comparator trip-point sigma at 1.2 V, 20 mismatch samples (mV) | 1.2 | 0.79 |  |  | extracted block | comparator_tran |
 | Power-down current, both rails (nA) | 500 at ff_hot |  |  | 203 | extracted core | powerdown |
+| Model against transistors, worst of both targets (mV) | 0.5 | 0.04 | 0.04 | 0.06 | model, extracted core | model |
+| Predicted stop error, worst over 0.9 to 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.17 | 0.12 | 0.23 | model | model |
+| Predicted stop error at 5 V/ms, worst over 0.9 to 1.2 V (mV) |  | 0.38 | 0.42 | 0.32 | model | model |
+| Repeatability sigma, worst over 0.9 to 1.2 V (uV, an estimate from .noise) | 340 (stretch) | 259 | 248 | 296 | model | model |
 | Read current, 0.9 V / 1.2 V cell (nA) |  | 0.0107 / 4.87 | 0.0023 / 2.70 | 0.0520 / 8.52 | extracted core | program |
 | Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read) |  | -2.15 / -1.77 | -2.11 / -2.00 | -1.82 / -1.51 | extracted core | program |
 | Charge added to cell 2 by the write of cell 5 (mV) |  | 0.0001 | 0.0000 | 0.0011 | extracted core | program |
 
+The sequencer's rows, at one corner: its testbench ran 385 checks with no failure (sequencer_bench), the
+reset test saw no unknown output bit over 131826 clock edges (sequencer_reset), and the kit's stock
+OpenROAD flow on sky130hd routed it with no violation, a worst setup slack of 9.48 ns and a worst hold slack
+of 0.22 ns over the slow and fast corners with a 5 % derate and a 100 ns clock (sequencer_flow).
+
+The model adds the comparator's trip-point offset, its delay and the stop path's delay at the write's ramp,
+and the loop's lag, each from a run of the blocks at the same corner (doc/datasheet.rst gives the
+parameters). It runs 0.02 to 0.06 mV above the transistors at every corner, and the planted comparator
+fault moves its prediction to 31.7 mV while the agreement stays at 0.04 mV, which is why the model's own
+prediction has rows of its own.
+
 The OTA's bandwidth comes from the OTA alone, fed by a 7 uA bench sink (the low end of what the bias block
 gives) and loaded by 2 pF. Drawn against schematic, the OTA loses under 1 % of its bandwidth and the loop
-about 3 degrees of phase margin (`signoff sim ... --schematic` against the same runs without it):
+about 3 degrees of phase margin (`signoff sim ... --schematic` against the CI run; the OTA's schematic runs
+are from commit 722db99, whose OTA is unchanged, and the loop's from commit bb1e154):
 
 | Corner and temperature | OTA ugb, schematic / extracted (MHz) | Loop margin, schematic / extracted (deg) |
 |---|---|---|
-| tt, -20 C | 38.0 / 37.8 | 69.8 / 66.7 |
-| tt, 85 C | 31.4 / 31.3 | 70.7 / 67.8 |
-| ss_cold, -20 C | 36.9 / 36.7 | 68.7 / 65.8 |
-| ss_cold, 85 C | 31.0 / 30.9 | 70.6 / 67.7 |
-| ff_hot, -20 C | 38.0 / 37.9 | 70.0 / 66.7 |
-| ff_hot, 85 C | 31.4 / 31.3 | 70.5 / 67.5 |
+| tt, -20 C | 38.0 / 37.8 | 70.6 / 67.5 |
+| tt, 85 C | 31.4 / 31.3 | 71.6 / 68.8 |
+| ss_cold, -20 C | 36.9 / 36.7 | 70.0 / 67.1 |
+| ss_cold, 85 C | 31.0 / 30.9 | 71.1 / 68.3 |
+| ff_hot, -20 C | 38.0 / 37.9 | 70.7 / 67.5 |
+| ff_hot, 85 C | 31.4 / 31.3 | 70.9 / 67.9 |
 
 The drawn core, from left to right the OTA (1374 um2), the comparator (3573 um2) and the bias (1869 um2),
 as `signoff run` measured them:
@@ -119,17 +137,18 @@ rewrite set, because there is no erase and every write adds charge.
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45
 with XSPICE and the Icarus co-simulation library, OpenVAF, Icarus Verilog, Magic, Netgen and
-KLayout (for signoff's DRC and LVS), and the SKY130 kit in `$PDK_ROOT`. Python packages,
-the klayout module for the layout scripts among them, come from requirements.txt into
-build/venv.
+KLayout (for signoff's DRC and LVS), Yosys and OpenROAD with OpenROAD-flow-scripts in
+`$FLOW_HOME` (for the sequencer's flow), GNU time, and the SKY130 kit in `$PDK_ROOT`. Python
+packages, the klayout module for the layout scripts among them, come from requirements.txt
+into build/venv.
 
 | Command | What it does |
 |---|---|
 | `make write` | builds the injection model and the sequencer image, then writes cell 2 to 0.9 V and cell 5 to 1.2 V at tt and prints the figures (`CORNER=ss_cold` for another corner) |
-| `make test` | the test command: builds everything (the layouts too), runs the unit tests, the sequencer's Icarus testbench and `signoff run` on each configuration in signoff/ |
+| `make test` | the test command: builds everything (the layouts too), runs the unit tests, the sequencer's Icarus testbench and reset test, and `signoff run` on each configuration in signoff/ |
 | `make bench BENCH=loop_ac CORNER=ff_hot` | one bench at one corner |
 | `make layout` | builds build/layout/{ota,comparator,bias}.gds from the layout scripts |
-| `make plots` | remakes the plots in doc/figures from fresh tt runs and the built GDS |
+| `make plots` | remakes the plots in doc/figures from fresh tt runs, the model at every corner and the built GDS |
 | `make crossings` | each block's shortest bench at the crossed corners, outside CI |
 
 The datasheet (doc/datasheet.rst) gives the write sequence, the read interface and the rules
