@@ -159,8 +159,9 @@ unless rewrite is high (refused is set, and the last status is kept).
   add the charge of one comparator and stop delay again, S (t_comp + t_stop)
   in the error model, about 0.13 mV at tt, and more with every repeat.
 - Set rewrite only to raise a target on purpose. The new target must lie
-  above the cell's present value, because a cell that is already above it
-  trips at once and reports at_target with nothing undone.
+  above the cell's present value. A cell that is already above it trips at
+  once, takes one stop delay's worth of charge (the 0.13 mV above) and
+  reports at_target, and nothing can take charge off again.
 - at_target means the cell was at or above its target when injection was
   armed. Its value is whatever it held before, not the new target.
 - A timeout means the cell injected for 6.55 ms without reaching its target
@@ -173,7 +174,7 @@ unless rewrite is high (refused is set, and the last status is kept).
 Performance
 -----------
 
-From ``.ci/run`` on a clean clone of commit bb1e154 with an empty HOME, which
+From ``.ci/run`` on a clean clone of commit bf1e99f with an empty HOME, which
 ran ``signoff run`` on each configuration. Each of signoff/alyinject.toml,
 ota.toml, comparator.toml and bias.toml ended SIGNOFF PASS, with nothing on
 the pending list. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
@@ -411,7 +412,7 @@ The bench also runs the program deck itself and compares.
      - +0.028 / +0.028
    * - Comparator delay at the write's ramp, 0.9 / 1.2 V (ns)
      - 61.5 / 61.2
-     - 73.5 / 72.6
+     - 73.4 / 72.6
      - 49.6 / 49.4
    * - Comparator delay at 5 V/ms, 0.9 / 1.2 V (ns)
      - 57.5 / 57.3
@@ -443,11 +444,11 @@ The bench also runs the program deck itself and compares.
      - 3.375 / 3.377
    * - Stop error, 0.9 V, model / transistors (mV)
      - +0.173 / +0.146
-     - +0.108 / +0.085
+     - +0.108 / +0.069
      - +0.233 / +0.170
    * - Stop error, 1.2 V, model / transistors (mV)
      - +0.173 / +0.134
-     - +0.117 / +0.076
+     - +0.117 / +0.095
      - +0.232 / +0.198
    * - Stop error at 5 V/ms, 0.9 / 1.2 V, model (mV)
      - +0.377 / +0.377
@@ -463,10 +464,12 @@ The bench also runs the program deck itself and compares.
      - 295
 
 The transistor values in this table come from the program deck that the
-model bench runs itself. At ss_cold they differ from the program bench's own
-(+0.069 / +0.095 mV) by up to 0.02 mV, although the circuit is the same (see
-the design notes). The model is high by 0.02 to 0.06 mV at every corner,
-which is within the 0.5 mV of the specification. At 5 V/ms the model
+model bench runs itself, and equal the program bench's own. The model is
+high by 0.02 to 0.06 mV at every corner, well within the 0.5 mV of the
+specification. Between 0.019 and 0.031 mV of it is the loop's lag
+S / (2 pi f_c), which the model adds as written charge while the bench's
+definition of the stop error leaves it out, because the bench refers the
+charge to V_cg as V_cg is during the ramp. At 5 V/ms the model
 predicts +0.38, +0.42 and +0.32 mV where the program_fast bench measured
 +0.32, +0.36 and +0.27 mV (worst of both writes at tt, ss_cold and ff_hot).
 
@@ -543,7 +546,7 @@ sweeps vcg_read from 1.30 to 1.55 V over 1 ms. At 1.5 V it reads 0.0107 and
 Area
 ----
 
-The drawn blocks, as ``signoff run`` measured them on commit bb1e154. The
+The drawn blocks, as ``signoff run`` measured them on commit bf1e99f. The
 cells, switches, level shifter and compensation capacitor are not drawn in
 this release, so the macro's own area is not known yet.
 

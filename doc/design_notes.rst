@@ -302,7 +302,7 @@ met four ngspice traps, each shown by a run of the tt model bench.
   input source an AC value (``alter vtarg ac = 1``) cured it.
 - A fine DC sweep to find the comparator's trip point needed gmin stepping at
   every point, about 0.12 s each, so 2000 points took four minutes. The trip
-  point is now found by halving a 4 mV bracket with 26 operating points.
+  point is now found by halving a 4 mV bracket, 27 operating points in all.
 - ``$&vector`` keeps about six digits, so a trip point near 1.2 V was only
   known to 10 uV and the operating point fell off the comparator's 40 uV
   linear range. The search moves cgbus through a separate offset source,
@@ -311,6 +311,20 @@ met four ngspice traps, each shown by a run of the tt model bench.
   values that later analyses need are kept in ``set`` variables. In the
   control language ``<`` and ``>`` redirect, so comparisons use ``lt`` and
   ``gt``.
+
+On the netlist of the planted comparator fault (a load link drawn to the
+wrong strip, about 31 mV of offset) the model bench met two more faults of
+its own, both from a run of it at tt on a patched copy. The comparator's
+output gave a short glitch as it powered up with its input 27 mV above
+target, which the slow ramp read as the trip (+26.6 mV, with negative
+delays). Each ramp now reads comp's events only after the ramp starts at
+2 us, and fails if comp is high then. And moving cgbus to each target by
+shifting the stored charge did not settle: successive operating points put
+cgbus at 0.885 and 0.915 V in turn, and once at the OTA's rail, because the
+unselected cells' floating gates leave the matrix ill-conditioned. The loop
+noise run now keeps loop_ac's stored charge (cgbus at 1.07, 0.97 and 1.18 V
+at tt, ss_cold and ff_hot), since the noise moves by about 2 % over the
+target range (261 against 256 uV at 0.9 and 1.2 V in the first tt run).
 
 The stop path's charge
 ----------------------

@@ -26,7 +26,7 @@ sequencer only selects the cell, waits out the wake-up, arms, and reports the re
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit bb1e154 with an empty HOME, which ran
+Every figure below is from `.ci/run` on a clean clone of commit bf1e99f with an empty HOME, which ran
 `signoff run` on each configuration in signoff/. signoff/alyinject.toml, ota.toml, comparator.toml and
 bias.toml each ended SIGNOFF PASS, with nothing on the pending list, and all four planted faults were
 caught. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and
@@ -72,14 +72,15 @@ of 0.22 ns over the slow and fast corners with a 5 % derate and a 100 ns clock (
 
 The model adds the comparator's trip-point offset, its delay and the stop path's delay at the write's ramp,
 and the loop's lag, each from a run of the blocks at the same corner (doc/datasheet.rst gives the
-parameters). It runs 0.02 to 0.06 mV above the transistors at every corner, and the planted comparator
-fault moves its prediction to 31.7 mV while the agreement stays at 0.04 mV, which is why the model's own
-prediction has rows of its own.
+parameters). It runs 0.02 to 0.06 mV above the transistors at every corner. The planted comparator fault
+moves its prediction to 31.7 mV while the agreement stays at 0.04 mV (`signoff sim` of the model bench at tt
+on a patched copy), which is why the model's own prediction has rows of its own.
 
 The OTA's bandwidth comes from the OTA alone, fed by a 7 uA bench sink (the low end of what the bias block
 gives) and loaded by 2 pF. Drawn against schematic, the OTA loses under 1 % of its bandwidth and the loop
 about 3 degrees of phase margin (`signoff sim ... --schematic` against the CI run; the OTA's schematic runs
-are from commit 722db99, whose OTA is unchanged, and the loop's from commit bb1e154):
+are from commit 722db99, whose OTA is unchanged, and the loop's from commit bb1e154, whose circuit and
+loop bench are those of bf1e99f):
 
 | Corner and temperature | OTA ugb, schematic / extracted (MHz) | Loop margin, schematic / extracted (deg) |
 |---|---|---|
@@ -99,19 +100,30 @@ as `signoff run` measured them:
 
 ![Loop gain at tt](doc/figures/loop_gain_tt.png)
 
-`.ci/run` took 12 min 50 s of wall time on 8 cores for that commit, with an empty HOME. The slowest program run, at ss_cold, took
-196 s of CPU (3.3 of the 4 CPU-minutes budgeted) when its deck from that run was run again under /usr/bin/time.
+![Model stop error against target](doc/figures/model_stop_error.png)
 
-`make plots` makes the program and loop-gain plots from fresh tt runs on the extracted core, and the layout
-picture from the built GDS. `make crossings` runs each block's shortest bench at the crossed corners (slow
-and hot at the low supply, fast and hot at the low supply, fast and cold at the high supply, and slow and
-fast silicon against the other resistor and capacitor corner). Its results are in doc/design_notes.rst.
+![Read curve at tt](doc/figures/read_curve_tt.png)
 
-Not built yet, and so on the pending list: the error model and its rows (model_agreement,
-model_stop_error_typ and model_stop_error, and the stretch row repeatability), the sequencer's sign-off
-benches and its OpenROAD flow, the 5 V/ms stretch bench, and the planted model and logic faults. The planted
-circuit fault (one compensation unit) and the planted layout fault (the comparator pair's second row wired
-to the wrong drain track) are in place and caught.
+`.ci/run` took 22 min 35 s (1355 s) of wall time on 8 cores for that commit, with an empty HOME. The slowest single
+simulation is the program deck at ss_cold: run again under /usr/bin/time from the CI run's deck it took
+194 s of user and 4 s of system CPU, 3.3 of the 4 CPU-minutes budgeted. The model bench at ss_cold, which runs that deck beside
+its block runs, took 468 s of user and 8 s of system CPU in all (`signoff sim` under /usr/bin/time, on
+the CI clone), and 4 min 39 s of wall time on two processes.
+
+`make plots` makes the program, loop-gain and read-curve plots from fresh tt runs on the extracted core, the
+model's stop error against target from the model bench at every corner, and the layout picture from the
+built GDS. `make crossings` runs each block's shortest bench at the crossed corners (slow and hot at the low
+supply, fast and hot at the low supply, fast and cold at the high supply, and slow and fast silicon against
+the other resistor and capacitor corner). Its results are in doc/design_notes.rst.
+
+Four planted faults are [[fault]] entries, each a patch applied to a copy:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| one_compensation_unit | cgbus compensation drawn as one 1.27 pF unit instead of four | loop_phase_margin (41 deg at ss_cold, -20 C) |
+| comparator_load_link | a load link of the comparator's first_p side drawn to the wrong strip, in the layout script and the schematic, so the comparator trips about 31 mV high | model_stop_error_typ (31.7 mV at tt) |
+| pair_rows_same_side | the comparator pair's second row wired to the wrong drain track | lvs, in signoff/comparator.toml |
+| at_target_window_short | at_target's 5-cycle window compared with < instead of <= | sequencer_bench (1 failure) |
 
 ## Pins
 
