@@ -61,14 +61,6 @@ def corner_value(name):
     return float(value)
 
 
-def setup_vneg():
-    return corner_value("VNEG")
-
-
-def setup_vdd():
-    return corner_value("VDD")
-
-
 def coupling_device():
     """The cell's coupling capacitor line, device and size, as spice/fgcell.spice draws it."""
     for line in (ROOT / "spice" / "fgcell.spice").read_text().splitlines():
@@ -80,6 +72,8 @@ def coupling_device():
 
 def cell(setup):
     title, circuit, control = split_deck(inline(DECKS / "cell.sp", setup.cells))
+    if circuit.count("CCG_DEVICE") != 1:
+        raise SimulationError("model/decks/cell.sp must name CCG_DEVICE once, where the coupling capacitor goes")
     circuit = circuit.replace("CCG_DEVICE", coupling_device())
     found = run(setup, "cell", title, circuit, control)
     return found["ccg_ff"] * 1e-15, found["gate_share"]
@@ -126,12 +120,12 @@ def noise_contributions(text, name):
     return kept, left_out
 
 
-def program(setup, folder_name="program"):
+def program(setup):
     """The program bench's own deck at this corner, measured as the program bench measures it."""
     title, circuit, control = split_deck(inline(BENCHES / "program.sp", setup.cells))
-    run(setup, folder_name, title, circuit, control, timeout=3600)
+    run(setup, "program", title, circuit, control)
     try:
-        return program_figures(Waves.read(setup.folder / folder_name / "program_waves.txt"), PROGRAM_PLAN)
+        return program_figures(Waves.read(setup.folder / "program" / "program_waves.txt"), PROGRAM_PLAN)
     except WaveError as problem:
         raise SimulationError(f"program: {problem}") from None
 
@@ -149,7 +143,7 @@ def characterise(setup):
 
     loop = run_loop_ac(setup)
     stop = block_deck(setup, "stop_path", "stop_path.sp", target=error.TARGET_HIGH)
-    if stop["drain_armed"] > 0.9 * setup_vneg():
+    if stop["drain_armed"] > 0.9 * corner_value("VNEG"):
         raise SimulationError(f"stop_path: the drain sits at {stop['drain_armed']:.3f} V while armed, not on vneg")
     if stop["tail_share"] > 0.01:
         raise SimulationError(f"stop_path: injection goes on 1 us after the stop ({stop['tail_share']:.3f} of it)")
@@ -170,7 +164,7 @@ def characterise(setup):
                            target=target, offset_guess=offsets[-1], noise_from=NOISE_FROM_HZ)
         if found["bracket_ok"] != 1:
             raise SimulationError(f"comparator_noise_{label}: the trip point is not within 2 mV of the slow ramp's")
-        if not 0.2 < found["comp_at_trip"] / setup_vdd() < 0.8:
+        if not 0.2 < found["comp_at_trip"] / corner_value("VDD") < 0.8:
             raise SimulationError(f"comparator_noise_{label}: comp sits at {found['comp_at_trip']:.3f} V on the "
                                   "trip point, outside the linear range")
         comparator_noises.append(found["onoise_total"] / found["gain_dc"])

@@ -84,8 +84,8 @@ def split_deck(text):
     """(title, circuit, control) of a deck written out by inline."""
     title, _, rest = text.partition("\n")
     circuit, marker, control = rest.partition(".control")
-    if not marker:
-        return title, rest.replace(".end\n", "\n"), ""
+    if not marker or ".endc" not in control:
+        raise SimulationError(f"deck '{title}' has no .control ... .endc block")
     control = ".control" + control
     control = control[: control.rindex(".endc") + len(".endc")]
     return title, circuit, control

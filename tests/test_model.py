@@ -170,3 +170,9 @@ def test_undefined_noise_of_another_device_fails():
 def test_no_noise_lines_fail():
     with pytest.raises(SimulationError, match="no device noise"):
         bench.noise_contributions("onoise_total = 3.0e-04\n", "loop_noise_12")
+
+
+def test_a_deck_without_control_fails():
+    from model.spice import split_deck
+    with pytest.raises(SimulationError, match="no .control"):
+        split_deck("title\nR1 a 0 1k\n.end\n")
