@@ -20,9 +20,9 @@ all: va rtl venv layout
 
 include mk/rtl.mk
 
-va: build/va/fginject.osdi
+va: build/va/fgcharge.osdi
 
-build/va/fginject.osdi: va/fginject.va
+build/va/fgcharge.osdi: va/fgcharge.va
 	mkdir -p $(@D)
 	$(OPENVAF) $< -o $@
 

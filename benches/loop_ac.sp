@@ -2,6 +2,8 @@ alyinject loop_ac: programming loop broken at the OTA output, at injection bias
 
 .include macro.spice
 .include references.spice
+.include column_drain.spice
+.include overlay.spice
 
 Vcg_read vcg_read_source 0 1.5
 Rcg_read vcg_read_source vcg_read 100
@@ -9,6 +11,8 @@ Rcg_read vcg_read_source vcg_read 100
 * Supplies
 Vvdd vdd 0 {vdd}
 Vvneg vneg 0 {vneg}
+Vvtun vtun_source 0 0
+Rvtun vtun_source vtun 100
 
 * References and controls: cell 2 selected, drain on vneg
 Vtarg vtarg_source 0 1.2
@@ -30,9 +34,8 @@ Rdrive_b drive_b_source drive_b 1k
 Xbias pd ota_ibias comp_ibias srcbus vsref vdd 0 bias
 Xota vsref srcbus ota_out ota_ibias pd vdd 0 ota
 Xcomp cgbus vtarg comp comp_ibias pd vdd 0 comparator
-Xdrain drive drive_b drn vdd 0 vneg drain_switch
-Xcolumn cgbus vcg_read srcbus drn vread iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
-+ qmon0 qmon1 qmon2 qmon3 qmon4 qmon5 qmon6 qmon7 0 0 sel2 0 0 0 0 0 vdd 0 column
+Xdut cgbus vcg_read srcbus vread vtun iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
++ 0 0 sel2 0 0 0 0 0 drive drive_b vdd 0 vneg column_drain
 
 * Next-stage loads of the unused outputs
 Ccomp_load comp 0 5f
@@ -45,11 +48,11 @@ Iprobe 0 cgbus dc 0 ac 0
 * The stored charge puts V_cg mid-range. The retention path is lowered so that
 * the injection current has a DC return at the operating point; at 1 Mohm it
 * moves the gate by under 1 mV and its zero sits far below the crossover.
-alter n.xcolumn.xcell2.ninj vstore = -1.7
-alter n.xcolumn.xcell2.ninj rleak = 1e6
+alter ncharge2 vstore = -1.7
+alter ncharge2 rleak = 1e6
 
 op
-let drain_v = v(drn)
+let drain_v = v(xdut.drn)
 print drain_v
 
 alter vprobe ac = 1

@@ -2,12 +2,15 @@ alyinject powerdown: both rails' current in sleep, 20 us after pd rose
 
 .include macro.spice
 .include references.spice
+.include overlay.spice
 
 Vcg_read vcg_read_source 0 1.5
 Rcg_read vcg_read_source vcg_read 100
 
 Vvdd vdd 0 {vdd}
 Vvneg vneg 0 {vneg}
+Vvtun vtun_source 0 0
+Rvtun vtun_source vtun 100
 
 * Target
 Vtarg vtarg_source 0 1.2
@@ -22,8 +25,8 @@ Vlow low_source 0 0
 Rlow low_source low 1k
 Rinj_en low_source inj_en 1k
 
-Xdut vdd 0 vneg vtarg vcg_read vread iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
-+ qmon0 qmon1 qmon2 qmon3 qmon4 qmon5 qmon6 qmon7 pd low low sel2 low low low low low inj_en stopped alyinject
+Xdut vdd 0 vneg vtun vtarg vcg_read vread iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
++ pd low low sel2 low low low low low inj_en stopped alyinject
 Cstopped stopped 0 20f
 
 .tran 10n 24u

@@ -1,6 +1,7 @@
 * Program bench circuit: the macro, its sequencer and the host
 .include macro.spice
 .include references.spice
+.include overlay.spice
 
 * Control-gate read level, 1 mV up at the end to show the read sensitivity
 Vcg_read vcg_read_source 0 PWL(0 1.5 98u 1.5 98.1u 1.501)
@@ -11,6 +12,10 @@ Rcg_read vcg_read_source vcg_read 100
 Vvdd vdd 0 {vdd}
 Vdut vdd vdd_dut 0
 Vvneg vneg 0 {vneg}
+
+* Tunnelling pin, at 0 V while writing
+Vvtun vtun_source 0 0
+Rvtun vtun_source vtun 100
 
 * Target, stepping to 1.2 V between the writes
 Vtarg vtarg_source 0 PWL(0 0.9 51u 0.9 52u 1.2)
@@ -35,8 +40,8 @@ Ra1 a1_source a1 50
 Va2 a2_source 0 PWL(0 0 52000n 0 52002n {vdd})
 Ra2 a2_source a2 50
 
-Xdut vdd_dut 0 vneg vtarg vcg_read vread iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
-+ qmon0 qmon1 qmon2 qmon3 qmon4 qmon5 qmon6 qmon7 pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 inj_en stopped alyinject
+Xdut vdd_dut 0 vneg vtun vtarg vcg_read vread iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
++ pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 inj_en stopped alyinject
 Xsequencer clk rst_n start a0 a1 a2 rewrite stopped pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 inj_en busy done
 + at_target timeout refused vdd 0 sequencer_io
 

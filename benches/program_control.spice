@@ -5,8 +5,8 @@ save v(xdut.cgbus) v(vtarg) v(stopped) v(inj_en) v(sel2) v(sel5) v(qmon2) v(qmon
 + i(vdut) i(vvneg) i(viout2) i(viout5) v(vdd) v(vcg_read) v(xdut.xcolumn.xcell2.fg) v(xdut.xcolumn.xcell5.fg)
 
 * Starting charge: a guess well below target, so that no corner trips at arm
-alter n.xdut.xcolumn.xcell2.ninj vstore = -1.30
-alter n.xdut.xcolumn.xcell5.ninj vstore = -1.60
+alter ncharge2 vstore = -1.30
+alter ncharge5 vstore = -1.60
 
 * Each write is armed at 2.75 us and 54.75 us. 0.6 us later the bench presets
 * the cell's charge so that V_cg sits 40 mV below target at injection bias:
@@ -16,15 +16,15 @@ stop when time > 3.35u
 tran 50n 100u
 let gate = v(xdut.xcolumn.xcell2.fg)
 let store = gate[length(gate) - 1] - (0.9 - 0.040)
-alter n.xdut.xcolumn.xcell2.ninj vstore = $&store
-alter n.xdut.xcolumn.xcell2.ninj rleak = 3e5
+alter ncharge2 vstore = $&store
+alter ncharge2 rleak = 3e5
 delete all
 stop when time > 4.35u
 resume
-alter n.xdut.xcolumn.xcell2.ninj rleak = 1e15
+alter ncharge2 rleak = 1e15
 delete all
 
-* A ramp_goal above zero (V/s) scales every cell's injection beta at 6 us, once
+* A ramp_goal above zero (V/s) scales the cells' injection beta at 6 us, once
 * the first write ramps steadily, so that it and the second write ramp at that
 * rate. The circuit is not changed.
 if ramp_goal > 0
@@ -39,22 +39,8 @@ if ramp_goal > 0
   end
   let scale = ramp_goal / ramp_found
   print ramp_found scale
-  let beta_fast = @xdut.xcolumn.xcell0:fginj[beta] * scale
-  altermod xdut.xcolumn.xcell0:fginj beta = $&beta_fast
-  let beta_fast = @xdut.xcolumn.xcell1:fginj[beta] * scale
-  altermod xdut.xcolumn.xcell1:fginj beta = $&beta_fast
-  let beta_fast = @xdut.xcolumn.xcell2:fginj[beta] * scale
-  altermod xdut.xcolumn.xcell2:fginj beta = $&beta_fast
-  let beta_fast = @xdut.xcolumn.xcell3:fginj[beta] * scale
-  altermod xdut.xcolumn.xcell3:fginj beta = $&beta_fast
-  let beta_fast = @xdut.xcolumn.xcell4:fginj[beta] * scale
-  altermod xdut.xcolumn.xcell4:fginj beta = $&beta_fast
-  let beta_fast = @xdut.xcolumn.xcell5:fginj[beta] * scale
-  altermod xdut.xcolumn.xcell5:fginj beta = $&beta_fast
-  let beta_fast = @xdut.xcolumn.xcell6:fginj[beta] * scale
-  altermod xdut.xcolumn.xcell6:fginj beta = $&beta_fast
-  let beta_fast = @xdut.xcolumn.xcell7:fginj[beta] * scale
-  altermod xdut.xcolumn.xcell7:fginj beta = $&beta_fast
+  let beta_fast = @cell_charge[beta] * scale
+  altermod cell_charge beta = $&beta_fast
   delete all
 end
 
@@ -62,12 +48,12 @@ stop when time > 55.35u
 resume
 let gate = v(xdut.xcolumn.xcell5.fg)
 let store = gate[length(gate) - 1] - (1.2 - 0.040)
-alter n.xdut.xcolumn.xcell5.ninj vstore = $&store
-alter n.xdut.xcolumn.xcell5.ninj rleak = 3e5
+alter ncharge5 vstore = $&store
+alter ncharge5 rleak = 3e5
 delete all
 stop when time > 56.35u
 resume
-alter n.xdut.xcolumn.xcell5.ninj rleak = 1e15
+alter ncharge5 rleak = 1e15
 delete all
 resume
 

@@ -2,10 +2,13 @@ alyinject read_curve: read current of a 0.9 V and a 1.2 V cell against vcg_read
 
 .include macro.spice
 .include references.spice
+.include overlay.spice
 
 * Supplies
 Vvdd vdd 0 {vdd}
 Vvneg vneg 0 {vneg}
+Vvtun vtun_source 0 0
+Rvtun vtun_source vtun 100
 
 * Writes: cell 2 selected from 1 us to 7 us, cell 5 from 9 us to 15 us, each
 * armed 2.2 us after pd falls and disarmed 10 ns after its preset ends
@@ -38,16 +41,16 @@ Rtarg vtarg_source vtarg 1k
 Vcg_read vcg_read_source 0 PWL(0 1.5 18u 1.5 19u 1.3 20u 1.3 1020u 1.55)
 Rcg_read vcg_read_source vcg_read 100
 
-Xdut vdd 0 vneg vtarg vcg_read vread iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
-+ qmon0 qmon1 qmon2 qmon3 qmon4 qmon5 qmon6 qmon7 pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 inj_en stopped alyinject
+Xdut vdd 0 vneg vtun vtarg vcg_read vread iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
++ pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 inj_en stopped alyinject
 Cstopped stopped 0 20f
 
 .control
 save v(vcg_read) i(viout2) i(viout5) v(stopped) v(xdut.cgbus) v(xdut.xcolumn.xcell2.fg) v(xdut.xcolumn.xcell5.fg)
 
 * Starting charge well below target, as in the program bench
-alter n.xdut.xcolumn.xcell2.ninj vstore = -1.30
-alter n.xdut.xcolumn.xcell5.ninj vstore = -1.60
+alter ncharge2 vstore = -1.30
+alter ncharge5 vstore = -1.60
 
 * Each preset pins V(fg, cg) through 300 kohm for 1 us so that V_cg sits at
 * the target itself at injection bias, and inj_en falls 10 ns later. The cell
@@ -60,24 +63,24 @@ stop when time > 3.8u
 tran 50n 1020u
 let gate = v(xdut.xcolumn.xcell2.fg)
 let store = gate[length(gate) - 1] - 0.9
-alter n.xdut.xcolumn.xcell2.ninj vstore = $&store
-alter n.xdut.xcolumn.xcell2.ninj rleak = 3e5
+alter ncharge2 vstore = $&store
+alter ncharge2 rleak = 3e5
 delete all
 stop when time > 4.8u
 resume
-alter n.xdut.xcolumn.xcell2.ninj rleak = 1e15
+alter ncharge2 rleak = 1e15
 delete all
 
 stop when time > 11.8u
 resume
 let gate = v(xdut.xcolumn.xcell5.fg)
 let store = gate[length(gate) - 1] - 1.2
-alter n.xdut.xcolumn.xcell5.ninj vstore = $&store
-alter n.xdut.xcolumn.xcell5.ninj rleak = 3e5
+alter ncharge5 vstore = $&store
+alter ncharge5 rleak = 3e5
 delete all
 stop when time > 12.8u
 resume
-alter n.xdut.xcolumn.xcell5.ninj rleak = 1e15
+alter ncharge5 rleak = 1e15
 delete all
 resume
 

@@ -2,12 +2,16 @@ alyinject wake: power-down release to ready, drain parked
 
 .include macro.spice
 .include references.spice
+.include column_drain.spice
+.include overlay.spice
 
 Vcg_read vcg_read_source 0 1.5
 Rcg_read vcg_read_source vcg_read 100
 
 Vvdd vdd 0 {vdd}
 Vvneg vneg 0 {vneg}
+Vvtun vtun_source 0 0
+Rvtun vtun_source vtun 100
 
 * Target above the parked V_cg, as at the start of a write
 Vtarg vtarg_source 0 1.2
@@ -28,13 +32,12 @@ Vota_ibias ota_ibias ota_ibias_in 0
 Xota vsref srcbus cgbus ota_ibias_in pd vdd 0 ota
 Xcomp cgbus vtarg comp comp_ibias pd vdd 0 comparator
 Xstop inj_en comp stopped drive drive_b vdd 0 vneg level_shifter
-Xdrain drive drive_b drn vdd 0 vneg drain_switch
-Xcolumn cgbus vcg_read srcbus drn vread iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
-+ qmon0 qmon1 qmon2 qmon3 qmon4 qmon5 qmon6 qmon7 low low sel2 low low low low low vdd 0 column
+Xdut cgbus vcg_read srcbus vread vtun iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
++ low low sel2 low low low low low drive drive_b vdd 0 vneg column_drain
 Cstopped stopped 0 20f
 
 .control
-alter n.xcolumn.xcell2.ninj vstore = -1.7
+alter ncharge2 vstore = -1.7
 save v(vdd) v(pd) v(cgbus) v(comp) v(stopped) i(vota_ibias)
 tran 2n 8u
 let bias_current = abs(i(vota_ibias))

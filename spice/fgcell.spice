@@ -1,15 +1,17 @@
 * Floating-gate cell: injection and read pFETs on one gate
-.subckt fgcell cgbus vcg_read srcbus drn vread iout qmon sel sel_b vdd vss
+.subckt fgcell cgbus vcg_read srcbus drn vread vtun iout sel vdd vss
 
 * Control-gate coupling, gate on the top plate
 XCcg fg cg sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
-* Injection device, its n-well on its own source
+* Injection device, its n-well on src
 XMinj drn fg chan src sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * n-well to substrate, an estimate for 4.4 x 3.8 um of well
 Cwell src vss 8f
-Ninj fg cg src chan drn qmon fginj
-.model fginj fginject beta=6.0e-9 alpha=1.0 vinj=0.25
+
+* Probe between Minj's source and its well, about 100 ohm: the benches' charge
+* overlay reads the channel current across it
+Rprobe chan src sky130_fd_pr__res_generic_l1 w=0.3 l=2.4
 
 * Read device, long for a low subthreshold current
 XMread iout fg vread vread sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -23,4 +25,8 @@ XMrdp vcg_read sel cg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * Injection source to srcbus when selected, else to vss
 XMsrc srcbus sel src vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMgnd vss sel_b src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Select inverter
+XMselp sel_b sel vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMseln sel_b sel vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends fgcell

@@ -1,20 +1,32 @@
-// Hot-electron injection into a pFET floating gate, continuous time
+// Charge on one floating gate: injection, tunnelling, retention and a monitor
 `include "constants.vams"
 `include "disciplines.vams"
 
-module fginject(fg, cg, src, chan, drn, qmon);
-    inout fg, cg, src, chan, drn, qmon;
-    electrical fg, cg, src, chan, drn, qmon;
+module fgcharge(fg, cg, chan, src, drn, vtun, qmon);
+    inout fg, cg, chan, src, drn, vtun, qmon;
+    electrical fg, cg, chan, src, drn, vtun, qmon;
 
-    // I_inj = beta * I_s^alpha * (exp(V_sd / V_inj) - 1); the -1 only clears it at V_sd = 0
+    // Injection: I_inj = beta I_s^alpha (exp(V_sd / V_inj) - 1); the -1 only clears it at V_sd = 0
     parameter real beta = 3.8e-9 from (0:inf);
     parameter real alpha = 1.0 from (0:2];
     parameter real vinj = 0.25 from (0:inf);
 
-    // channel current sense in the source lead
-    parameter real rsense = 1.0 from (0:inf);
+    // Tunnelling: I_tun = area A E^2 exp(-B / E), E = (V_tun - V_fg) / t_ox, SI units.
+    // A and B are from Lenzlinger and Snow, Fowler-Nordheim Tunneling into
+    // Thermally Grown SiO2 (3.2 eV barrier, effective mass 0.42 m0):
+    // A = 1.15e-6 A/V^2 and B = 2.53e8 V/cm.
+    parameter real fn_a = 1.15e-6 from (0:inf);
+    parameter real fn_b = 2.53e10 from (0:inf);
+    parameter real tox = 11.75e-9 from (0:inf);
+    parameter real area = 4e-12 from [0:inf);
 
-    // charge monitor: V(qmon) = Q_inj / cmon
+    // Below this field the law gives nothing a double can hold
+    parameter real field_floor = 1e8 from (0:inf);
+
+    // Channel current, read by a branch across the cell's probe resistor
+    parameter real rsense = 0.01 from (0:inf);
+
+    // Monitor of the net charge: V(qmon) = (Q_inj - Q_tun) / cmon
     parameter real cmon = 10e-15 from (0:inf);
     parameter real rmon = 1e18 from (0:inf);
 
@@ -26,20 +38,31 @@ module fginject(fg, cg, src, chan, drn, qmon);
 
     parameter real ifloor = 1e-15 from (0:inf);
 
-    real ichan, ipos, vsd, iinj;
+    real ichan, ipos, vsd, iinj, field, itun;
 
     analog begin
         ichan = V(src, chan) / rsense;
         I(src, chan) <+ ichan;
 
+        // injection
         ipos = 0.5 * (ichan + sqrt(ichan * ichan + ifloor * ifloor));
         vsd = V(chan, drn);
         iinj = beta * pow(ipos, alpha) * (limexp(vsd / vinj) - 1);
 
-        // electrons arrive on the gate, so conventional current leaves it for the drain
+        // Electrons arrive on the gate, so conventional current leaves it for the drain
         I(fg, drn) <+ iinj;
 
-        I(qmon) <+ ddt(cmon * V(qmon)) + V(qmon) / rmon - iinj;
+        // tunnelling
+        field = V(vtun, fg) / tox;
+        if (field > field_floor)
+            itun = area * fn_a * field * field * exp(-fn_b / field);
+        else
+            itun = 0;
+
+        // Electrons leave the gate for vtun, so conventional current enters it
+        I(vtun, fg) <+ itun;
+
+        I(qmon) <+ ddt(cmon * V(qmon)) + V(qmon) / rmon - (iinj - itun);
 
         I(fg, cg) <+ (V(fg, cg) - vstore) / rleak;
     end

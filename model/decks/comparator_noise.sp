@@ -9,6 +9,7 @@ Cota_out ota_out 0 5p
 Vsrcbus srcbus_source 0 0.45
 Rsrcbus srcbus_source srcbus 1k
 Vcomp comp stop_in 0
+Xdrain drive drive_b drn vdd 0 vneg drain_switch
 Cdrn drn 0 100f
 
 * pd held low here, for a DC operating point

@@ -13,6 +13,7 @@ Rfeedback feedback srcbus 1k
 Cfeedback srcbus 0 1
 
 Vcomp comp stop_in 0
+Xdrain drive drive_b drn vdd 0 vneg drain_switch
 Cdrn drn 0 100f
 
 .control
