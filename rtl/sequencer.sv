@@ -1,19 +1,24 @@
 `timescale 1ns / 1ps
 
-// The sequencer runs one write of the column at a time. An accepted start wakes
-// the analog and selects the addressed cell, and 22 cycles later it arms
-// injection. The synchronised stop latch or the timeout ends the write and marks
-// the cell written, the loop stays closed for 20 cycles of readback, and the
-// macro goes back to sleep.
+// The sequencer runs one write of the column at a time. An accepted start
+// wakes the analog and selects the addressed cell, 22 cycles later it arms
+// injection, and the synchronised stop latch or the timeout ends the write and
+// marks the cell written before 20 cycles of readback and sleep. erase puts the
+// macro to sleep and clears every status and written flag at once, without the
+// clock, as rst_n does. A start is dropped while erase is high and for two
+// edges after it falls, with refused left low, so refused only ever reports a
+// written cell.
 module sequencer (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       start,
   input  logic [2:0] addr,
   input  logic       stopped,
-  // There is no erase, so each write adds charge. A written cell takes another
-  // write only with rewrite set, and a start without it is refused.
+  // Each write adds charge. A written cell takes another write only with
+  // rewrite set or after an erase, and a start without either is refused.
   input  logic       rewrite,
+  // asynchronous, like rst_n
+  input  logic       erase,
   output logic       pd,
   output logic [7:0] sel,
   output logic       inj_en,
@@ -42,21 +47,42 @@ module sequencer (
   logic [15:0] cycles;
   logic [1:0]  stopped_sync;
   logic [7:0]  written;
+  logic [1:0]  erase_sync;
+  logic        clear_n;
+  logic        request;
+
+  // rst_n and erase clear the same registers
+  assign clear_n = rst_n & ~erase;
+
+  // erase synchroniser
+  // erase sets both flops without the clock, and its release passes through
+  // both, so a start is taken from the third edge after erase falls. rst_n
+  // clears them only on a clock edge, because read_slang rejects a flop with
+  // both an asynchronous set and clear.
+  always_ff @(posedge clk or posedge erase) begin
+    if (erase)       erase_sync <= 2'b11;
+    else if (!rst_n) erase_sync <= 2'b00;
+    else             erase_sync <= {erase_sync[0], 1'b0};
+  end
+
+  assign request = start & ~erase_sync[1];
 
   // stopped synchroniser
   // While inj_en is low the stop latch passes comp straight to stopped, and
   // comp pulses as cgbus rises at wake. The synchroniser is held clear until
   // injection is armed, so such a pulse late in the wake cannot carry into INJECT.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)       stopped_sync <= 2'b00;
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n)     stopped_sync <= 2'b00;
     else if (!inj_en) stopped_sync <= 2'b00;
     else              stopped_sync <= {stopped_sync[0], stopped};
   end
 
   // Write steps. In WAKE, INJECT and HOLD, cycles equals the number of edges
   // since the step began, so a step of N cycles ends at the edge where it reads N.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  // clear_n is released as erase falls with no timing to the clock. That is
+  // safe because every register holds its cleared value until erase_sync falls.
+  always_ff @(posedge clk or negedge clear_n) begin
+    if (!clear_n) begin
       state     <= SLEEP;
       cycles    <= 16'd0;
       pd        <= 1'b1;
@@ -71,9 +97,9 @@ module sequencer (
     end else begin
       case (state)
         SLEEP: begin
-          if (start && written[addr] && !rewrite) begin
+          if (request && written[addr] && !rewrite) begin
             refused <= 1'b1;
-          end else if (start) begin
+          end else if (request) begin
             state     <= WAKE;
             cycles    <= 16'd1;
             pd        <= 1'b0;

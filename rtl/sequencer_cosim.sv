@@ -2,7 +2,7 @@
 
 // Sequencer with one input and one output vector, for d_cosim
 module sequencer_cosim (
-  input  wire [7:0]  inputs,
+  input  wire [8:0]  inputs,
   output wire [14:0] outputs
 );
 
@@ -11,6 +11,7 @@ module sequencer_cosim (
   logic       start;
   logic [2:0] addr;
   logic       rewrite;
+  logic       erase;
   logic       stopped;
   logic       pd;
   logic [7:0] sel;
@@ -22,7 +23,7 @@ module sequencer_cosim (
   logic       refused;
 
   // The leftmost bit of each vector is element 0 of the d_cosim port list.
-  assign {clk, rst_n, start, addr[0], addr[1], addr[2], rewrite, stopped} = inputs;
+  assign {clk, rst_n, start, addr[0], addr[1], addr[2], rewrite, erase, stopped} = inputs;
 
   // pd leaves inverted. d_cosim holds every output at 0 until Icarus first
   // runs, and the harness maps this 0 to pd high, so the operating point is
@@ -37,6 +38,7 @@ module sequencer_cosim (
     .addr,
     .stopped,
     .rewrite,
+    .erase,
     .pd,
     .sel,
     .inj_en,
