@@ -14,6 +14,8 @@ Vstart start_source 0 PWL(0 0 520n 0 522n {vdd} 620n {vdd} 622n 0 6420n 0 6422n 
 Rstart start_source start 50
 Vrewrite rewrite_source 0 PWL(0 0 11500n 0 11502n {vdd} 11700n {vdd} 11702n 0)
 Rrewrite rewrite_source rewrite 50
+Verase erase_source 0 0
+Rerase erase_source erase 50
 
 * cell 6, then cell 1 at 6.3 us, then cell 6 again at 11.2 us
 Va0 a0_source 0 PWL(0 0 6300n 0 6302n {vdd} 11200n {vdd} 11202n 0)
@@ -39,7 +41,7 @@ Rstopped stopped_source stopped 1k
 .model bench_and d_and rise_delay=1n fall_delay=1n
 .model bench_out dac_bridge out_low=0 out_high={vdd} t_rise=2n t_fall=2n
 
-Xsequencer clk rst_n start a0 a1 a2 rewrite stopped pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 inj_en busy done
+Xsequencer clk rst_n start a0 a1 a2 rewrite erase stopped pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 inj_en busy done
 + at_target timeout refused vdd 0 sequencer_io
 
 * next-stage loads

@@ -10,16 +10,16 @@ XMP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9
 XMN2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends sequencer_io_driver
 
-.subckt sequencer_io clk rst_n start a0 a1 a2 rewrite stopped pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 inj_en busy done at_target timeout refused vdd vss
+.subckt sequencer_io clk rst_n start a0 a1 a2 rewrite erase stopped pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 inj_en busy done at_target timeout refused vdd vss
 
 * A single threshold, because adc_bridge gives x between in_low and in_high, and
 * Icarus takes 0 to x and x to 1 as two rising clock edges.
-Ainputs [clk rst_n start a0 a1 a2 rewrite stopped] [clk_d rst_n_d start_d a0_d a1_d a2_d rewrite_d stopped_d] sequencer_io_in
+Ainputs [clk rst_n start a0 a1 a2 rewrite erase stopped] [clk_d rst_n_d start_d a0_d a1_d a2_d rewrite_d erase_d stopped_d] sequencer_io_in
 .model sequencer_io_in adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.1n fall_delay=0.1n
 
 * Element 0 of each vector is the leftmost bit of the cosim top's port. The
 * delay stands in for the flops' clock to output.
-Asequencer [clk_d rst_n_d start_d a0_d a1_d a2_d rewrite_d stopped_d] [pd_b_d sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d inj_en_d busy_d done_d at_target_d timeout_d refused_d] sequencer_io_cosim
+Asequencer [clk_d rst_n_d start_d a0_d a1_d a2_d rewrite_d erase_d stopped_d] [pd_b_d sel0_d sel1_d sel2_d sel3_d sel4_d sel5_d sel6_d sel7_d inj_en_d busy_d done_d at_target_d timeout_d refused_d] sequencer_io_cosim
 .model sequencer_io_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"] delay=1n
 
 * pd comes out inverted and is turned back here, so it is high at the operating point.
