@@ -13,6 +13,7 @@ module sequencer_reset_tb;
   logic       start;
   logic [2:0] addr;
   logic       rewrite;
+  logic       erase;
   logic       stopped;
   logic       pd;
   logic [7:0] sel;
@@ -96,14 +97,30 @@ module sequencer_reset_tb;
   // release, since an unknown start after release is the host's fault.
   task automatic hold_in_reset();
     modelling = 1'b0;
-    {start, addr, rewrite, stopped} = 6'bz;
+    {start, addr, rewrite, erase, stopped} = 7'bz;
     repeat (3) @(negedge clk);
-    {start, addr, rewrite, stopped} = 6'bx;
+    {start, addr, rewrite, erase, stopped} = 7'bx;
     repeat (3) @(negedge clk);
-    {start, addr, rewrite, stopped} = 6'b0;
+    {start, addr, rewrite, erase, stopped} = 7'b0;
     @(negedge clk);
     modelling = 1'b1;
     rst_n     = 1'b1;
+  endtask
+
+  // erase between clock edges, with a start while it is high. A start is taken
+  // again from the third edge after erase falls.
+  task automatic erase_for(input int cycles);
+    #13;
+    erase = 1'b1;
+    repeat (cycles) @(negedge clk);
+    addr  = 3'd7;
+    start = 1'b1;
+    @(negedge clk);
+    start = 1'b0;
+    expect_that(busy === 1'b0 && pd === 1'b1, "start during an erase dropped");
+    #27;
+    erase = 1'b0;
+    repeat (3) @(negedge clk);
   endtask
 
   initial begin : stimulus
@@ -150,6 +167,21 @@ module sequencer_reset_tb;
     #13;
     rst_n = 1'b0;
     hold_in_reset();
+
+    // Erase in the wake, in injection and while asleep
+    trip_ns = -1.0;
+    request(3'd4, 1'b0);
+    repeat (9) @(negedge clk);
+    erase_for(4);
+    request(3'd4, 1'b0);
+    wait (inj_en === 1'b1);
+    #437;
+    erase_for(4);
+    expect_that(busy === 1'b0 && done === 1'b0 && at_target === 1'b0, "write ended by the erase");
+    write_cell(3'd2, 1'b0, 530.0);
+    expect_that(done === 1'b1, "write after the erase done");
+    @(negedge clk);
+    erase_for(2);
 
     // Writes after the resets
     write_cell(3'd2, 1'b0, 1030.0);

@@ -13,12 +13,14 @@ module sequencer_tb;
   localparam int  TARGET_EDGES     = 5;
   localparam int  TIMEOUT_EDGES    = 65535;
   localparam int  HOLD_EDGES       = 21;
+  localparam int  ERASE_EDGES      = 3;
 
   logic       clk     = 1'b0;
   logic       rst_n;
   logic       start   = 1'b0;
   logic [2:0] addr    = 3'd0;
   logic       rewrite = 1'b0;
+  logic       erase   = 1'b0;
   logic       stopped;
   logic       pd;
   logic [7:0] sel;
@@ -31,7 +33,13 @@ module sequencer_tb;
 
   sequencer dut (.*);
 
-  always #(PERIOD_NS / 2.0) clk = ~clk;
+  // The clock stops low when clock_running falls after a falling edge.
+  bit clock_running = 1'b1;
+  int rising_edges  = 0;
+
+  always #(PERIOD_NS / 2.0) if (clock_running) clk = ~clk;
+
+  always @(posedge clk) rising_edges++;
 
   // Analog model
   // comp pulses for WAKE_PULSE_NS at WAKE_PULSE_AT_NS after pd falls in every
@@ -118,6 +126,12 @@ module sequencer_tb;
     check(pd === 1'b1 && sel === 8'd0 && inj_en === 1'b0 && busy === 1'b0, what);
   endtask
 
+  task automatic erased(input string what);
+    asleep(what);
+    check(done === 1'b0 && at_target === 1'b0 && timeout === 1'b0 && refused === 1'b0,
+          $sformatf("%s, with no status", what));
+  endtask
+
   // Stimulus
   task automatic request(input logic [2:0] address, input logic again);
     @(negedge clk);
@@ -127,6 +141,70 @@ module sequencer_tb;
     @(negedge clk);
     start   = 1'b0;
     rewrite = 1'b0;
+  endtask
+
+  // erase rises between clock edges, and the outputs are checked 1 ns later,
+  // before any edge.
+  task automatic raise_erase(input string when);
+    int edges_before;
+
+    edges_before = rising_edges;
+    erase = 1'b1;
+    #1;
+    check(rising_edges == edges_before, $sformatf("no clock edge between the erase %s and the check", when));
+    erased($sformatf("asleep at once after the erase %s", when));
+  endtask
+
+  // Keeps erase high for some clock cycles, checking the outputs on every
+  // falling edge, and drops it 20 ns after a falling edge.
+  task automatic hold_erase(input int cycles, input string when);
+    bit held;
+
+    held = 1'b1;
+    repeat (cycles) begin
+      @(negedge clk);
+      held &= pd === 1'b1 && sel === 8'd0 && inj_en === 1'b0 && busy === 1'b0;
+      held &= done === 1'b0 && at_target === 1'b0 && timeout === 1'b0 && refused === 1'b0;
+    end
+    check(held, $sformatf("asleep with no status through the erase %s", when));
+    #20;
+    erase = 1'b0;
+  endtask
+
+  // After an erase that ended a write, nothing of that write may appear.
+  task automatic nothing_after(input int cycles, input string when);
+    bit held;
+
+    held = 1'b1;
+    repeat (cycles) begin
+      @(negedge clk);
+      held &= pd === 1'b1 && sel === 8'd0 && inj_en === 1'b0 && busy === 1'b0;
+      held &= done === 1'b0 && at_target === 1'b0 && timeout === 1'b0 && refused === 1'b0;
+    end
+    check(held, $sformatf("no wake and no status in the %0d cycles after the erase %s", cycles, when));
+  endtask
+
+  // Waits for inj_en to reach a level, at most 10 us, so that a start that
+  // was not taken fails a check instead of stalling the run.
+  task automatic await_inj_en(input logic level, input string what);
+    fork
+      wait (inj_en === level);
+      #10000;
+    join_any
+    disable fork;
+    check(inj_en === level, what);
+  endtask
+
+  // Waits for busy to fall, at most a whole write
+  task automatic finish_write(input string what);
+    int waited;
+
+    waited = 0;
+    while (busy !== 1'b0 && waited < TIMEOUT_EDGES + 100) begin
+      @(negedge clk);
+      waited++;
+    end
+    check(busy === 1'b0, $sformatf("%s ended", what));
   endtask
 
   // One accepted write, counting the edges of each step. Edges are counted
@@ -344,6 +422,233 @@ module sequencer_tb;
     write_cell(3'd3, 1'b0, 150.0, wake_edges, inject_edges, hold_edges);
     check(at_target === 1'b1 && refused === 1'b0, "written flags cleared by reset");
     close_case("reset forgets the written cells");
+
+    // Erase while asleep
+    // Every cell is written and the last start refused, so that the erase has
+    // flags and a refused status to clear.
+    for (int n = 0; n < 8; n++) begin
+      write_cell(3'(n), 1'b1, 150.0, wake_edges, inject_edges, hold_edges);
+    end
+    request(3'd5, 1'b0);
+    check(refused === 1'b1, "start to a written cell refused before the erase");
+    #20;
+    raise_erase("while asleep");
+    hold_erase(20, "while asleep");
+    repeat (ERASE_EDGES) @(negedge clk);
+    erased("asleep after the erase");
+    for (int n = 0; n < 8; n++) begin
+      write_cell(3'(n), 1'b0, 150.0, wake_edges, inject_edges, hold_edges);
+      check(at_target === 1'b1 && refused === 1'b0,
+            $sformatf("cell %0d written without rewrite after the erase", n));
+    end
+    close_case("erase while asleep clears every written flag and refused");
+
+    // Erase in the wake
+    trip_ns = 1030.0;
+    request(3'd2, 1'b1);
+    repeat (7) @(negedge clk);
+    #13;
+    check(pd === 1'b0 && sel === 8'b0000_0100 && busy === 1'b1 && inj_en === 1'b0, "cell 2 in its wake");
+    raise_erase("in the wake");
+    hold_erase(10, "in the wake");
+    nothing_after(40, "in the wake");
+    write_cell(3'd2, 1'b0, 150.0, wake_edges, inject_edges, hold_edges);
+    check(at_target === 1'b1 && refused === 1'b0, "cell 2 taken without rewrite after the erase in its wake");
+    close_case("erase in the wake ends the write at once");
+
+    // Erase in injection, with the stop already in the synchroniser
+    // The stop is latched 1032 ns after arm and sampled 1100 ns after it, and
+    // erase rises 37 ns later, two edges before done would be set.
+    trip_ns = 1030.0;
+    request(3'd4, 1'b1);
+    await_inj_en(1'b1, "injection armed");
+    #1137;
+    check(stopped === 1'b1 && inj_en === 1'b1 && done === 1'b0, "stop latched, not yet seen, before the erase");
+    raise_erase("in injection");
+    #(ARM_DELAY_NS + 1.0);
+    check(stopped === 1'b0, "stop latch cleared by inj_en falling");
+    hold_erase(10, "in injection");
+    nothing_after(40, "in injection");
+    write_cell(3'd4, 1'b0, 150.0, wake_edges, inject_edges, hold_edges);
+    check(at_target === 1'b1 && refused === 1'b0, "cell 4 taken without rewrite after the erase in its injection");
+    close_case("erase in injection ends the write, neither done nor at_target");
+
+    // Erase in the hold
+    trip_ns = 150.0;
+    request(3'd6, 1'b1);
+    await_inj_en(1'b1, "injection armed");
+    await_inj_en(1'b0, "injection ended");
+    repeat (5) @(negedge clk);
+    #20;
+    check(at_target === 1'b1 && busy === 1'b1 && pd === 1'b0 && sel === 8'b0100_0000, "cell 6 in its hold, at target");
+    raise_erase("in the hold");
+    hold_erase(10, "in the hold");
+    nothing_after(40, "in the hold");
+    write_cell(3'd6, 1'b0, 150.0, wake_edges, inject_edges, hold_edges);
+    check(at_target === 1'b1 && refused === 1'b0, "cell 6 taken without rewrite after the erase in its hold");
+    close_case("erase in the hold clears the status and the flag");
+
+    // Clock stopped for the whole erase, in the middle of injection
+    // A start is held high from before the clock restarts. erase set the
+    // synchroniser without the clock, so the start waits for its third edge.
+    begin : clock_stopped
+      int  edges_before;
+      int  edges_to_busy;
+      bit  held;
+
+      trip_ns = -1.0;
+      request(3'd1, 1'b1);
+      await_inj_en(1'b1, "injection armed");
+      repeat (10) @(negedge clk);
+      clock_running = 1'b0;
+      edges_before  = rising_edges;
+      #30;
+      check(inj_en === 1'b1 && busy === 1'b1 && clk === 1'b0, "clock stopped low in injection");
+      raise_erase("with the clock stopped");
+      held = 1'b1;
+      repeat (100) begin
+        #1000;
+        held &= pd === 1'b1 && sel === 8'd0 && inj_en === 1'b0 && busy === 1'b0;
+        held &= done === 1'b0 && at_target === 1'b0 && timeout === 1'b0 && refused === 1'b0;
+      end
+      check(held, "asleep with no status through 100 us of erase with the clock stopped");
+      erase = 1'b0;
+      #5000;
+      erased("asleep after the erase, before the clock restarts");
+      check(rising_edges == edges_before, $sformatf("%0d clock edges while stopped", rising_edges - edges_before));
+
+      trip_ns = 150.0;
+      addr    = 3'd1;
+      rewrite = 1'b0;
+      start   = 1'b1;
+      #70;
+      clock_running = 1'b1;
+      edges_to_busy = 0;
+      while (busy !== 1'b1 && edges_to_busy < 10) begin
+        @(posedge clk);
+        #1;
+        edges_to_busy++;
+      end
+      check(edges_to_busy == ERASE_EDGES,
+            $sformatf("held start taken at edge %0d after the clock restarts, %0d expected", edges_to_busy, ERASE_EDGES));
+      @(negedge clk);
+      start = 1'b0;
+      finish_write("write of cell 1 after the erase");
+      check(at_target === 1'b1 && done === 1'b0 && refused === 1'b0,
+            "cell 1 taken without rewrite, and only its new write reported");
+    end
+    close_case("erase with the clock stopped for its whole length");
+
+    // Start during an erase
+    // Such a start is dropped with refused low, with or without rewrite, and
+    // is not taken later.
+    @(negedge clk);
+    #20;
+    raise_erase("before a start");
+    repeat (3) @(negedge clk);
+    request(3'd3, 1'b0);
+    erased("start without rewrite during the erase dropped");
+    request(3'd3, 1'b1);
+    erased("start with rewrite during the erase dropped");
+    hold_erase(5, "with starts");
+    nothing_after(30, "with starts");
+    close_case("start during an erase is dropped with refused low");
+
+    // Start on each edge after erase falls
+    // erase falls 40 ns before edge 1, and a one-cycle start is sampled only
+    // at edge k.
+    trip_ns = 150.0;
+    for (int k = 1; k <= ERASE_EDGES; k++) begin
+      @(negedge clk);
+      #20;
+      raise_erase($sformatf("before a start at edge %0d", k));
+      hold_erase(3, $sformatf("before a start at edge %0d", k));
+      addr    = 3'd0;
+      rewrite = 1'b0;
+      repeat (k - 1) @(negedge clk);
+      start = 1'b1;
+      @(negedge clk);
+      start = 1'b0;
+      if (k < ERASE_EDGES) begin
+        erased($sformatf("start at edge %0d after erase fell dropped", k));
+      end else begin
+        check(busy === 1'b1 && pd === 1'b0 && sel === 8'd1 && refused === 1'b0,
+              $sformatf("start at edge %0d after erase fell taken", k));
+        finish_write("write of cell 0 after the erase");
+        check(at_target === 1'b1, "cell 0 written");
+      end
+    end
+    close_case("start first taken at edge 3 after erase falls");
+
+    // A 20 ns erase between edges, under a held start
+    begin : short_erase
+      int edges_to_busy;
+
+      @(negedge clk);
+      #20;
+      raise_erase("of 20 ns");
+      addr  = 3'd0;
+      start = 1'b1;
+      #19;
+      erase = 1'b0;
+      edges_to_busy = 0;
+      while (busy !== 1'b1 && edges_to_busy < 10) begin
+        @(posedge clk);
+        #1;
+        edges_to_busy++;
+      end
+      check(edges_to_busy == ERASE_EDGES,
+            $sformatf("held start taken at edge %0d after a 20 ns erase, %0d expected", edges_to_busy, ERASE_EDGES));
+      check(refused === 1'b0, "cell 0 taken without rewrite after the short erase");
+      @(negedge clk);
+      start = 1'b0;
+      finish_write("write of cell 0 after the short erase");
+    end
+    close_case("erase of 20 ns between edges holds a start off to edge 3");
+
+    // Reset after the erase cases
+    // A reset over an erase leaves nothing of the erase behind, so a start
+    // held over the release of rst_n is taken at the first edge, as it is
+    // without an erase.
+    begin : reset_over_erase
+      int edges_to_busy;
+
+      trip_ns = -1.0;
+      request(3'd5, 1'b0);
+      await_inj_en(1'b1, "injection armed");
+      #437;
+      rst_n = 1'b0;
+      #1;
+      erased("reset ends injection at once");
+      @(negedge clk);
+      #20;
+      erase = 1'b1;
+      repeat (2) @(negedge clk);
+      #20;
+      erase = 1'b0;
+      repeat (2) @(negedge clk);
+      erased("asleep through a reset over an erase");
+      trip_ns = 150.0;
+      addr    = 3'd5;
+      rewrite = 1'b0;
+      start   = 1'b1;
+      #10;
+      rst_n = 1'b1;
+      edges_to_busy = 0;
+      while (busy !== 1'b1 && edges_to_busy < 10) begin
+        @(posedge clk);
+        #1;
+        edges_to_busy++;
+      end
+      check(edges_to_busy == 1, $sformatf("held start taken at edge %0d after reset, 1 expected", edges_to_busy));
+      @(negedge clk);
+      start = 1'b0;
+      finish_write("write of cell 5 after the reset");
+      check(at_target === 1'b1 && refused === 1'b0, "cell 5 written without rewrite after the reset");
+    end
+    request(3'd5, 1'b0);
+    check(refused === 1'b1 && busy === 1'b0, "cell 5 refused again after its write");
+    close_case("reset over an erase, start at the first edge after reset");
 
     check(unknown_outputs == 0, $sformatf("%0d unknown outputs seen after reset", unknown_outputs));
     close_case("no unknown output after reset");
