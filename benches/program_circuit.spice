@@ -29,6 +29,7 @@ Rrst_n rst_n_source rst_n 50
 Vstart start_source 0 PWL(0 0 520n 0 522n {vdd} 620n {vdd} 622n 0 52520n 0 52522n {vdd} 52620n {vdd} 52622n 0)
 Rstart start_source start 50
 Vrewrite rewrite 0 0
+Verase erase 0 0
 
 * Cell 2 (010), then cell 5 (101) from 52 us. Each write has about 40 us from
 * its preset to the next event, 1.3 times the 30.5 us that 40 mV takes at the
@@ -42,7 +43,7 @@ Ra2 a2_source a2 50
 
 Xdut vdd_dut 0 vneg vtun vtarg vcg_read vread iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 inj_en stopped alyinject
-Xsequencer clk rst_n start a0 a1 a2 rewrite stopped pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 inj_en busy done
+Xsequencer clk rst_n start a0 a1 a2 rewrite erase stopped pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 inj_en busy done
 + at_target timeout refused vdd 0 sequencer_io
 
 * Wire to the sequencer, and its status loads

@@ -25,3 +25,7 @@ set_load 0.01 [all_outputs]
 # synchroniser. It is held to a plain bound instead of a clocked budget.
 set_max_delay 10.0 -from [get_ports stopped]
 set_false_path -hold -from [get_ports stopped]
+
+# erase acts without the clock, and a start waits until its release has passed
+# a two-stage synchroniser, so its paths are not timed.
+set_false_path -from [get_ports erase]

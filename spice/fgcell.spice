@@ -13,6 +13,9 @@ Cwell src vss 8f
 * overlay reads the channel current across it
 Rprobe chan src sky130_fd_pr__res_generic_l1 w=0.3 l=2.4
 
+* Tunnelling capacitor: 2 x 2 um of gate, its source, drain and n-well on vtun
+XMtun vtun fg vtun vtun sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * Read device, long for a low subthreshold current
 XMread iout fg vread vread sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
