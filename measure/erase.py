@@ -1,12 +1,14 @@
 """Erase figures: the written level that each cell loses to tunnelling, and how long cell 5 takes.
 
 Each cell is written by a preset that leaves V_cg at its target at injection bias, and read back
-at parked programming bias before and after the erase. The level lost is the change of that
-readback. Within the erase, the level follows the cell's net-charge monitor: it is scaled by the
-level lost over the monitor's whole change.
+at parked programming bias before and after the erase. The bench runs the writes, the erase and
+the second readbacks as three transients, each with its own time axis. The level lost is the
+change of the readback. Within the erase, the level follows the cell's net-charge monitor: it is
+scaled by the level lost over the monitor's whole change.
 """
 
 import argparse
+import pathlib
 import sys
 
 import numpy as np
@@ -20,9 +22,11 @@ READ_WINDOW = 1e-6
 READ_LEAD = 0.1e-6
 # written level that an erase of cell 5 must reach, V
 ERASE_GOAL = 0.85
+# the bench's phases, each a table of its own: erase_write.txt and so on
+PHASES = ("write", "sleep", "read")
 
 
-def selections(waves, cell, half):
+def selections(waves, cell, half, count):
     """(start, end) of each time the cell is selected."""
     rises = waves.crossings(f"sel{cell}", half, True)
     falls = waves.crossings(f"sel{cell}", half, False)
@@ -32,8 +36,8 @@ def selections(waves, cell, half):
         if not after:
             raise WaveError(f"sel{cell} rises at {rise:.4g} s and never falls")
         windows.append((rise, after[0]))
-    if len(windows) != 2:
-        raise WaveError(f"cell {cell} is selected {len(windows)} times, not twice (write, then readback)")
+    if len(windows) != count:
+        raise WaveError(f"cell {cell} is selected {len(windows)} times, not {count}")
     return windows
 
 
@@ -50,28 +54,29 @@ def erase_window(waves):
     return waves.first("vtun", level, True), waves.first("vtun", level, False)
 
 
-def measure_cell(waves, cell, half, erase):
-    (write, read_after) = selections(waves, cell, half)
-    if not (write[1] < erase[0] and erase[1] < read_after[0]):
-        raise WaveError(f"cell {cell} is not written before the erase and read after it")
-    disarm = waves.first("inj_en", half, False, *write)
-    if waves.at("stopped", disarm - WRITE_LEAD) > half:
+def measure_cell(write, sleep, read, cell, erase):
+    """Written level, level lost, and the net-charge monitor at the start and end of the erase."""
+    half = 0.5 * write.at("vdd", write.time[0])
+    (written_window,) = selections(write, cell, half, 1)
+    (read_window,) = selections(read, cell, half, 1)
+    disarm = write.first("inj_en", half, False, *written_window)
+    if write.at("stopped", disarm - WRITE_LEAD) > half:
         raise WaveError(f"the stop latch of cell {cell} set during its preset, so the level is not at injection bias")
-    written = waves.at("cgbus", disarm - WRITE_LEAD)
-    lost = readback(waves, write) - readback(waves, read_after)
-    charge_start = waves.at(f"qmon{cell}", erase[0])
-    charge_end = waves.at(f"qmon{cell}", read_after[0])
+    written = write.at("cgbus", disarm - WRITE_LEAD)
+    lost = readback(write, written_window) - readback(read, read_window)
+    charge_start = sleep.at(f"qmon{cell}", erase[0])
+    charge_end = sleep.at(f"qmon{cell}", sleep.time[-1])
     if lost <= 0 or charge_end >= charge_start:
         raise WaveError(f"cell {cell} lost no level ({1e3 * lost:.3f} mV) or no charge in the erase")
     return {"written": written, "lost": lost, "level": written - lost,
             "charge_start": charge_start, "charge_end": charge_end}
 
 
-def erase_time(waves, cell, found, erase, goal=ERASE_GOAL):
+def erase_time(sleep, cell, found, erase, goal=ERASE_GOAL):
     """Time from the start of the erase until the cell's level reaches the goal."""
-    inside = (waves.time >= erase[0]) & (waves.time <= erase[1])
-    time = np.concatenate(([erase[0]], waves.time[inside], [erase[1]]))
-    charge = np.interp(time, waves.time, waves[f"qmon{cell}"])
+    inside = (sleep.time >= erase[0]) & (sleep.time <= erase[1])
+    time = np.concatenate(([erase[0]], sleep.time[inside], [erase[1]]))
+    charge = np.interp(time, sleep.time, sleep[f"qmon{cell}"])
     share = (charge - found["charge_start"]) / (found["charge_end"] - found["charge_start"])
     level = found["written"] - found["lost"] * share
     below = np.nonzero(level <= goal)[0]
@@ -85,28 +90,34 @@ def erase_time(waves, cell, found, erase, goal=ERASE_GOAL):
     return crossing - erase[0]
 
 
-def figures(waves, cells=(2, 5), timed=5):
-    half = 0.5 * waves.at("vdd", waves.time[0])
-    erase = erase_window(waves)
+def figures(write, sleep, read, cells=(2, 5), timed=5):
+    """write, sleep, read: the tables of the bench's three phases."""
+    erase = erase_window(sleep)
     result = {}
-    found = {cell: measure_cell(waves, cell, half, erase) for cell in cells}
+    found = {cell: measure_cell(write, sleep, read, cell, erase) for cell in cells}
     for cell in cells:
         result[f"written_{cell}_mv"] = 1e3 * found[cell]["written"]
         result[f"lost_{cell}_mv"] = 1e3 * found[cell]["lost"]
         result[f"level_{cell}_mv"] = 1e3 * found[cell]["level"]
     result["level_mv"] = max(result[f"level_{cell}_mv"] for cell in cells)
-    result["erase_ms"] = 1e3 * erase_time(waves, timed, found[timed], erase)
-    result["vtun_v"] = waves.mean("vtun", erase[0] + 0.5 * (erase[1] - erase[0]), erase[1])
+    result["erase_ms"] = 1e3 * erase_time(sleep, timed, found[timed], erase)
+    result["vtun_v"] = sleep.mean("vtun", erase[0] + 0.5 * (erase[1] - erase[0]), erase[1])
     result["erase_window_ms"] = 1e3 * (erase[1] - erase[0])
     return result
 
 
+def read_phases(folder):
+    """The bench's three tables, from its run folder."""
+    folder = pathlib.Path(folder)
+    return tuple(Waves.read(folder / f"erase_{phase}.txt") for phase in PHASES)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.erase", description=__doc__.split("\n")[0])
-    parser.add_argument("table", help="wrdata table of the erase bench")
+    parser.add_argument("folder", help="run folder of the erase bench, with its three wrdata tables")
     args = parser.parse_args(argv)
     try:
-        found = figures(Waves.read(args.table))
+        found = figures(*read_phases(args.folder))
     except WaveError as error:
         print(f"erase figures: {error}", file=sys.stderr)
         return 1

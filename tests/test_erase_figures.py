@@ -10,36 +10,40 @@ from measure.waves import WaveError, Waves
 
 VDD = 1.8
 PARKED = -0.019
-ERASE = (40e-6, 1.00004)
+ERASE = (15e-6, 1.000015)
 
 
 def synthetic(written=(0.9, 1.2), lost=(0.3, 0.5), tau=(0.3, 0.2), vtun=10.0, stopped_at_preset=False):
-    """Cells 2 and 5 written, read back, erased with charge falling as 1 - exp(-t / tau), read again."""
-    fine = np.arange(0, 20e-6, 5e-9)
-    coarse = np.linspace(20e-6, 1.0001, 20001)[1:]
-    after = np.arange(1.0001, 1.000115, 5e-9)[1:]
-    time = np.concatenate((fine, coarse, after))
-    columns = {"time": time, "vdd": np.full_like(time, VDD), "cgbus": np.zeros_like(time),
-               "inj_en": np.zeros_like(time), "stopped": np.zeros_like(time),
-               "vtun": np.where((time > ERASE[0]) & (time < ERASE[1]), vtun, 0.0)}
-    windows = {2: ((1e-6, 8e-6), (1.0001, 1.000106)), 5: ((9e-6, 16e-6), (1.000107, 1.000113))}
+    """Cells 2 and 5 written and read back, erased with the charge falling as 1 - exp(-t / tau),
+    then read again: the bench's three tables."""
+    time = np.arange(0, 18e-6, 5e-9)
+    write = {"time": time, "vdd": np.full_like(time, VDD), "cgbus": np.zeros_like(time),
+             "inj_en": np.zeros_like(time), "stopped": np.zeros_like(time)}
+    sleep_time = np.linspace(0, 1.00005, 20001)
+    sleep = {"time": sleep_time, "vdd": np.full_like(sleep_time, VDD),
+             "vtun": np.where((sleep_time > ERASE[0]) & (sleep_time < ERASE[1]), vtun, 0.0)}
+    read_time = np.arange(0, 15e-6, 5e-9)
+    read = {"time": read_time, "vdd": np.full_like(read_time, VDD), "cgbus": np.zeros_like(read_time)}
+    windows = {2: ((1e-6, 8e-6), (1e-6, 7e-6)), 5: ((9e-6, 16e-6), (8e-6, 14e-6))}
     for index, cell in enumerate((2, 5)):
-        (write, read) = windows[cell]
-        columns[f"sel{cell}"] = np.where(((time >= write[0]) & (time < write[1]))
-                                         | ((time >= read[0]) & (time < read[1])), VDD, 0.0)
-        disarm = write[0] + 3.81e-6
-        columns["inj_en"][(time >= write[0] + 2.2e-6) & (time < disarm)] = VDD
+        (written_window, read_window) = windows[cell]
+        selected = (time >= written_window[0]) & (time < written_window[1])
+        write[f"sel{cell}"] = np.where(selected, VDD, 0.0)
+        disarm = written_window[0] + 3.81e-6
+        write["inj_en"][(time >= written_window[0] + 2.2e-6) & (time < disarm)] = VDD
         if stopped_at_preset:
-            columns["stopped"][(time >= write[0] + 3e-6) & (time < disarm)] = VDD
-        during = np.clip(time - ERASE[0], 0, ERASE[1] - ERASE[0])
+            write["stopped"][(time >= written_window[0] + 3e-6) & (time < disarm)] = VDD
+        write["cgbus"][selected & (time < disarm)] = written[index]
+        write["cgbus"][selected & (time >= disarm)] = written[index] + PARKED
+
+        during = np.clip(sleep_time - ERASE[0], 0, ERASE[1] - ERASE[0])
         share = (1 - np.exp(-during / tau[index])) / (1 - math.exp(-(ERASE[1] - ERASE[0]) / tau[index]))
-        columns[f"qmon{cell}"] = 3.0 - 12.0 * share
-        in_write = (time >= write[0]) & (time < write[1])
-        columns["cgbus"][in_write & (time < disarm)] = written[index]
-        columns["cgbus"][in_write & (time >= disarm)] = written[index] + PARKED
-        in_read = (time >= read[0]) & (time < read[1])
-        columns["cgbus"][in_read] = written[index] + PARKED - lost[index]
-    return Waves(columns)
+        sleep[f"qmon{cell}"] = 3.0 - 12.0 * share
+
+        selected = (read_time >= read_window[0]) & (read_time < read_window[1])
+        read[f"sel{cell}"] = np.where(selected, VDD, 0.0)
+        read["cgbus"][selected] = written[index] + PARKED - lost[index]
+    return Waves(write), Waves(sleep), Waves(read)
 
 
 def expected_ms(tau, lost=0.5):
@@ -49,7 +53,7 @@ def expected_ms(tau, lost=0.5):
 
 
 def test_known_levels_and_time():
-    found = figures(synthetic())
+    found = figures(*synthetic())
     assert found["written_2_mv"] == pytest.approx(900, abs=0.01)
     assert found["written_5_mv"] == pytest.approx(1200, abs=0.01)
     assert found["lost_2_mv"] == pytest.approx(300, abs=0.01)
@@ -62,41 +66,61 @@ def test_known_levels_and_time():
 
 
 def test_level_is_the_higher_cell_either_way():
-    assert figures(synthetic(lost=(0.3, 0.5)))["level_mv"] == pytest.approx(700, abs=0.01)
-    assert figures(synthetic(lost=(0.01, 0.5)))["level_mv"] == pytest.approx(890, abs=0.01)
+    assert figures(*synthetic(lost=(0.3, 0.5)))["level_mv"] == pytest.approx(700, abs=0.01)
+    assert figures(*synthetic(lost=(0.01, 0.5)))["level_mv"] == pytest.approx(890, abs=0.01)
 
 
 def test_slower_erase_takes_longer():
-    fast = figures(synthetic(tau=(0.3, 0.1)))["erase_ms"]
-    slow = figures(synthetic(tau=(0.3, 0.2)))["erase_ms"]
+    fast = figures(*synthetic(tau=(0.3, 0.1)))["erase_ms"]
+    slow = figures(*synthetic(tau=(0.3, 0.2)))["erase_ms"]
     assert fast == pytest.approx(expected_ms(0.1), rel=2e-3)
     assert slow == pytest.approx(expected_ms(0.2), rel=2e-3)
 
 
 def test_erase_that_stops_short_fails():
     with pytest.raises(WaveError, match="above 0.85 V"):
-        figures(synthetic(lost=(0.3, 0.2)))
+        figures(*synthetic(lost=(0.3, 0.2)))
 
 
 def test_no_erase_fails():
     with pytest.raises(WaveError, match="vtun never rises"):
-        figures(synthetic(vtun=0.0))
+        figures(*synthetic(vtun=0.0))
 
 
 def test_stop_latch_set_in_preset_fails():
     with pytest.raises(WaveError, match="stop latch"):
-        figures(synthetic(stopped_at_preset=True))
+        figures(*synthetic(stopped_at_preset=True))
 
 
 def test_missing_column_fails():
-    waves = synthetic()
-    del waves.columns["qmon5"]
+    write, sleep, read = synthetic()
+    del sleep.columns["qmon5"]
     with pytest.raises(WaveError, match="no column qmon5"):
-        figures(waves)
+        figures(write, sleep, read)
+
+
+def write_tables(folder, phases):
+    for name, waves in zip(("write", "sleep", "read"), phases):
+        names = list(waves.columns)
+        rows = np.column_stack([waves.columns[column] for column in names])
+        np.savetxt(folder / f"erase_{name}.txt", rows, header=" ".join(names), comments="")
+
+
+def test_tables_from_a_folder(tmp_path, capsys):
+    write_tables(tmp_path, synthetic())
+    assert main([str(tmp_path)]) == 0
+    assert "level_mv = 700" in capsys.readouterr().out
 
 
 def test_garbled_table_fails(tmp_path, capsys):
-    table = tmp_path / "erase_waves.txt"
-    table.write_text("time cgbus vtun\n0 0.9 0\n1e-6 0.9 oops\n")
-    assert main([str(table)]) == 1
+    write_tables(tmp_path, synthetic())
+    (tmp_path / "erase_sleep.txt").write_text("time vtun qmon2 qmon5 vdd\n0 0 0 0 1.8\n1e-6 oops 0 0 1.8\n")
+    assert main([str(tmp_path)]) == 1
     assert "not numbers" in capsys.readouterr().err
+
+
+def test_missing_table_fails(tmp_path, capsys):
+    write_tables(tmp_path, synthetic())
+    (tmp_path / "erase_read.txt").unlink()
+    assert main([str(tmp_path)]) == 1
+    assert "cannot read" in capsys.readouterr().err
