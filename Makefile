@@ -14,7 +14,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNERS := $(shell awk '/^\[\[corner\]\]/ { inside = 1; next } /^\[/ { inside = 0 } inside && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(LIMITS) 2>/dev/null)
 
 .DEFAULT_GOAL := all
-.PHONY: all va venv layout layout-plot crossings write bench unit test signoff plots clean kit-check corner-check
+.PHONY: all va venv layout layout-plot crossings write erase-write bench unit test signoff plots clean kit-check corner-check
 
 all: va rtl venv layout
 
@@ -53,6 +53,10 @@ corner-check: kit-check
 # One write of cells 2 and 5 at one corner, with its figures
 write: corner-check all
 	signoff sim $(CONFIG) program --corner $(CORNER) --samples 0
+
+# An erase, then a write of cell 5 from its erased level to 1.2 V, outside CI
+erase-write: corner-check all
+	signoff sim $(CONFIG) erase_write --corner $(CORNER)
 
 # Any bench at one corner: make bench BENCH=loop_ac CORNER=ss_cold
 bench: corner-check all

@@ -6,8 +6,10 @@ requirements and the plan. Each finding below is a failing case that was
 worked by hand. A second reading of the plan added case 7. Cases 8 to 12 come
 from a review of the plan's later stages (the drawn core, the model and the
 logic flow), and cases 13 to 16 from a review of the first cut's netlists and
-waveforms. The table says how the design answers each case and which run
-shows it.
+waveforms. Cases 17 to 21 come from a review of the later plan, which moves
+the floating gate's charge into a bench overlay, adds the tunnelling erase,
+and draws the cell and the stop path. The table says how the design answers
+each case and which run shows it.
 
 .. list-table::
    :header-rows: 1
@@ -169,3 +171,60 @@ shows it.
      - The model takes the delay from the crossing of the trip point found
        on a slow ramp.
      - the model bench's comparator runs at every corner
+   * - 17
+     - A bench that holds the cell at write bias with the overlay's injection
+       on has no DC solution, because only the 1e15 ohm retention path can
+       return the 0.8 nA of injection. Source stepping lands on a floating
+       gate at -5.5e8 V and the gate share still reads 0.994.
+     - serious
+     - The cell's AC bench turns the overlay's injection and tunnelling off
+       and prints V(fg) at its operating point. The drain switch's bench
+       loads drn with unselected cells and a 1 uA source.
+     - fgcell_ac and drain_switch_tran at every corner, once the cell and
+       the stop path are drawn
+   * - 18
+     - An erase defined by 300 mV of loss leaves a cell written to 1.2 V at
+       0.90 V. A write to 0.9 V then trips at arm, reports at_target with
+       whatever the erase left, and injection can't lower it.
+     - serious
+     - An erase is defined by the level it reaches: cell 5 from 1.2 V down
+       to 0.85 V (``erase.erase_ms``), and every written cell below 0.86 V
+       after 1 s at 10 V (``erase.level_mv``).
+     - erase bench at every corner (rows erase_time and erase_level);
+       ``make erase-write``
+   * - 19
+     - The erase time did not follow from the cited tunnelling constants,
+       and the oxide voltage was taken as a round 9.5 V where the sleep level
+       gives 10.0 to 10.3 V. With 2 um2 of Mtun the erase misses 1 s at
+       ff_hot.
+     - serious
+     - The overlay's A and B are stated with their source and t_ox is the
+       kit's toxe. V_ox comes from each corner's own sleep level in the
+       transistor run, Mtun is 2 x 2 um, and the erase phase of the bench
+       steps at 1 ms.
+     - erase bench at every corner; the model's erase time and its agreement
+       with the bench at 10 V
+   * - 20
+     - The erase input acted only on clock edges while the host may stop the
+       clock for the erase. An erase raised in the middle of a write with the
+       clock stopped would leave the OTA on and the drain on vneg for up to a
+       second, and the write would later report done with its flag set.
+     - serious
+     - erase acts without the clock, as rst_n does. While it is high the
+       macro sleeps, a write in progress ends with neither done nor
+       at_target, a start is dropped and every written flag is clear. A start
+       is taken from the third clock edge after erase falls.
+     - sequencer_bench, the erase cases (with the clock stopped for the
+       whole erase, in the wake, in injection, in the hold, a start during
+       and just after an erase); the planted fault erase_keeps_flags
+   * - 21
+     - The layout table put five nFETs in the drain switch's isolated p-well
+       and its park pFET in the n-well on vdd, while the netlist has four
+       nFETs and the park pFET's body on vss. The cell's floating gate was to
+       run on poly and met1 only, yet it is the MIM's top plate.
+     - minor
+     - Four nFETs in the isolated p-well, three pFETs in n-well on vdd and
+       the park pFET in its own n-well on vss. The floating gate climbs to
+       met4 in one short stack away from drn and vtun.
+     - lvs in the drain switch's and the cell's own configurations, once
+       they are drawn

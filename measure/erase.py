@@ -13,6 +13,7 @@ import sys
 
 import numpy as np
 
+from .program import measure_write
 from .waves import WaveError, Waves
 
 # V_cg is read this long before inj_en falls, as the written level
@@ -24,6 +25,8 @@ READ_LEAD = 0.1e-6
 ERASE_GOAL = 0.85
 # the bench's phases, each a table of its own: erase_write.txt and so on
 PHASES = ("write", "sleep", "read")
+# the level a write after the erase starts from is read this long after arm
+REWRITE_SETTLE = 1e-6
 
 
 def selections(waves, cell, half, count):
@@ -106,6 +109,19 @@ def figures(write, sleep, read, cells=(2, 5), timed=5):
     return result
 
 
+def rewrite_figures(waves, cell=5):
+    """A write of the erased cell, armed from bench sources and ended by the stop latch."""
+    write = measure_write(waves, cell, "12", flagged=False)
+    return {
+        "start_mv": 1e3 * waves.at("cgbus", write.arm + REWRITE_SETTLE),
+        "error_12_mv": 1e3 * write.error,
+        "stop_error_mv": 1e3 * abs(write.error),
+        "write_us": 1e6 * (write.trip - write.arm),
+        "ramp_v_per_ms": 1e-3 * write.ramp,
+        "readback_mv": 1e3 * write.readback,
+    }
+
+
 def read_phases(folder):
     """The bench's three tables, from its run folder."""
     folder = pathlib.Path(folder)
@@ -115,9 +131,14 @@ def read_phases(folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m measure.erase", description=__doc__.split("\n")[0])
     parser.add_argument("folder", help="run folder of the erase bench, with its three wrdata tables")
+    parser.add_argument("--rewrite", action="store_true",
+                        help="the erase_write bench: figures of the write after the erase, from erase_rewrite.txt")
     args = parser.parse_args(argv)
     try:
-        found = figures(*read_phases(args.folder))
+        if args.rewrite:
+            found = rewrite_figures(Waves.read(pathlib.Path(args.folder) / "erase_rewrite.txt"))
+        else:
+            found = figures(*read_phases(args.folder))
     except WaveError as error:
         print(f"erase figures: {error}", file=sys.stderr)
         return 1

@@ -38,8 +38,8 @@ class Write:
         return self.written - self.target
 
 
-def measure_write(waves, cell, label, after=0.0):
-    """One write: from its select rising to its select falling."""
+def measure_write(waves, cell, label, after=0.0, flagged=True):
+    """One write: from its select rising to its select falling. flagged: the sequencer's status is in the table."""
     select, charge, half = f"sel{cell}", f"qmon{cell}", 0.5 * waves.at("vdd", waves.time[0])
     write = Write(cell, label)
     write.start = waves.first(select, half, True, start=after)
@@ -61,8 +61,9 @@ def measure_write(waves, cell, label, after=0.0):
     write.written = waves.at("cgbus", before) + write.gain * (waves.at(charge, finished) - waves.at(charge, before))
     write.target = waves.at("vtarg", write.trip)
     write.readback = waves.at("cgbus", finished) - write.written
-    flags = [name for name in ("done", "at_target", "timeout") if waves.at(name, finished) > half]
-    write.status = flags[0] if len(flags) == 1 else "+".join(flags) or "none"
+    if flagged:
+        flags = [name for name in ("done", "at_target", "timeout") if waves.at(name, finished) > half]
+        write.status = flags[0] if len(flags) == 1 else "+".join(flags) or "none"
     return write
 
 

@@ -5,7 +5,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.erase import figures, main
+from measure.erase import figures, main, rewrite_figures
 from measure.waves import WaveError, Waves
 
 VDD = 1.8
@@ -124,3 +124,42 @@ def test_missing_table_fails(tmp_path, capsys):
     (tmp_path / "erase_read.txt").unlink()
     assert main([str(tmp_path)]) == 1
     assert "cannot read" in capsys.readouterr().err
+
+
+def rewrite(error=0.3e-3, start=0.66, ramp=2e3, gain=0.25):
+    """A write of cell 5 from its erased level to 1.2 V, stopped error above the target."""
+    time = np.arange(0, 405e-6, 20e-9)
+    arm = 3.2e-6
+    reach = arm + (1.2 + error - start) / ramp
+    trip = reach + 0.1e-6
+    ramping = np.clip(time - arm, 0, reach - arm)
+    charge = ramp * ramping / gain
+    columns = {"time": time, "vdd": np.full_like(time, VDD), "vtarg": np.full_like(time, 1.2),
+               "sel5": np.where((time >= 1e-6) & (time < 403e-6), VDD, 0.0),
+               "inj_en": np.where((time >= arm) & (time < 400e-6), VDD, 0.0),
+               "stopped": np.where((time >= trip) & (time < 400e-6), VDD, 0.0),
+               "qmon5": charge, "cgbus": start + gain * charge}
+    return Waves(columns), (trip - arm)
+
+
+def test_write_after_erase():
+    waves, duration = rewrite()
+    found = rewrite_figures(waves)
+    assert found["error_12_mv"] == pytest.approx(0.3, abs=0.02)
+    assert found["stop_error_mv"] == pytest.approx(0.3, abs=0.02)
+    assert found["write_us"] == pytest.approx(1e6 * duration, rel=1e-3)
+    assert found["ramp_v_per_ms"] == pytest.approx(2.0, rel=0.01)
+    assert found["start_mv"] == pytest.approx(662, abs=0.5)
+
+
+def test_write_after_erase_below_target():
+    found = rewrite_figures(rewrite(error=-0.7e-3)[0])
+    assert found["error_12_mv"] == pytest.approx(-0.7, abs=0.02)
+    assert found["stop_error_mv"] == pytest.approx(0.7, abs=0.02)
+
+
+def test_write_after_erase_without_a_stop_fails():
+    waves, _ = rewrite()
+    waves.columns["stopped"][:] = 0.0
+    with pytest.raises(WaveError, match="stopped does not rise"):
+        rewrite_figures(waves)

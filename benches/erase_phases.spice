@@ -1,0 +1,65 @@
+* Erase bench: the writes and first readbacks, then the erase
+save v(xdut.cgbus) v(vtun) v(inj_en) v(sel2) v(sel5) v(qmon2) v(qmon5) v(vdd) v(stopped)
++ v(xdut.xcolumn.xcell0.fg) v(xdut.xcolumn.xcell0.cg) v(xdut.xcolumn.xcell1.fg) v(xdut.xcolumn.xcell1.cg) v(xdut.xcolumn.xcell2.fg) v(xdut.xcolumn.xcell2.cg) v(xdut.xcolumn.xcell3.fg) v(xdut.xcolumn.xcell3.cg) v(xdut.xcolumn.xcell4.fg) v(xdut.xcolumn.xcell4.cg) v(xdut.xcolumn.xcell5.fg) v(xdut.xcolumn.xcell5.cg) v(xdut.xcolumn.xcell6.fg) v(xdut.xcolumn.xcell6.cg) v(xdut.xcolumn.xcell7.fg) v(xdut.xcolumn.xcell7.cg)
+
+* The run has three phases, each from its own operating point: the writes
+* and first readbacks, the erase asleep, and the second readbacks. ngspice
+* never steps past the tran step, so the erase takes 1 ms steps and the
+* others 50 ns. Between phases every cell's retention path is set to the
+* V(fg, cg) that the phase before ended on, asleep as the next one starts,
+* so the charge carries over. Its resistance is 1 Gohm for the operating
+* point and the first nanosecond, because at 1e15 ohm the gate's row of the
+* matrix is near singular and the operating point failed at ss_cold; with no
+* other DC current into the gate the solution is the same.
+
+* Starting charge well below target, as in the program bench
+alter ncharge2 vstore = -1.30
+alter ncharge5 vstore = -1.60
+
+* Each preset pins V(fg, cg) through 300 kohm for 1 us, so that V_cg sits at
+* the target itself at injection bias, and inj_en falls 10 ns later: the cell
+* then holds the charge of a write that stopped at target.
+stop when time > 3.8u
+tran 50n 18u
+let gate = v(xdut.xcolumn.xcell2.fg)
+let store = gate[length(gate) - 1] - 0.9
+alter ncharge2 vstore = $&store
+alter ncharge2 rleak = 3e5
+delete all
+stop when time > 4.8u
+resume
+alter ncharge2 rleak = 1e15
+delete all
+
+stop when time > 11.8u
+resume
+let gate = v(xdut.xcolumn.xcell5.fg)
+let store = gate[length(gate) - 1] - 1.2
+alter ncharge5 vstore = $&store
+alter ncharge5 rleak = 3e5
+delete all
+stop when time > 12.8u
+resume
+alter ncharge5 rleak = 1e15
+delete all
+resume
+
+set wr_singlescale
+set wr_vecnames
+let cgbus = v(xdut.cgbus)
+wrdata erase_write.txt cgbus inj_en sel2 sel5 stopped vdd
+
+* Erase: asleep, vtun at 10 V for 1 s with 10 us edges
+.include erase_carry.spice
+let supply = v(vdd)
+let high = supply[0]
+set high = "$&high"
+alter vpd pwl = [ 0 $high 1 $high ]
+alter vsel2 pwl = [ 0 0 1 0 ]
+alter vsel5 pwl = [ 0 0 1 0 ]
+alter vinj_en pwl = [ 0 0 1 0 ]
+alter vvtun pwl = [ 0 0 10u 0 20u 10 1.00002 10 1.00003 0 ]
+tran 1m 1.00005
+.include erase_release.spice
+wrdata erase_sleep.txt vtun qmon2 qmon5 vdd
+
