@@ -1,4 +1,4 @@
-"""The model bench: block runs at one corner, the model's prediction, and the program deck beside it."""
+"""The model bench: block runs at one corner, the model's prediction, and the program and erase decks beside it."""
 
 import argparse
 import concurrent.futures
@@ -8,10 +8,11 @@ import pathlib
 import re
 import sys
 
+from measure.erase import figures as erase_figures
 from measure.program import figures as program_figures
 from measure.waves import WaveError, Waves
 
-from . import error
+from . import erase, error
 from .spice import ROOT, SimulationError, Setup, inline, run, split_deck
 
 DECKS = pathlib.Path(__file__).resolve().parent / "decks"
@@ -32,6 +33,16 @@ LOOP_NOISE_RANGE = (0.8, 1.3)
 
 PROGRAM_PLAN = [(2, "09"), (5, "12")]
 TARGET_LABELS = {"09": error.TARGET_LOW, "12": error.TARGET_HIGH}
+
+# Where the erase blocks must find the cell, V: the preset's written level,
+# and vtun at each reading of the gate
+WRITTEN_TOLERANCE = 1e-3
+VTUN_TOLERANCE = 1e-3
+VTUN_READINGS = {"95": erase.VTUN_LOW, "100": erase.VTUN, "105": erase.VTUN_HIGH}
+
+# The level may move by this much through tunnelling before the erase run reads the gate, V
+TUNNELLED_LIMIT = 0.5e-3
+
 NOISE_LINE = re.compile(r"^\s*onoise_total[._](\S+)\s*=\s*(\S+)\s*$")
 
 
@@ -128,6 +139,39 @@ def program(setup):
         return program_figures(Waves.read(setup.folder / "program" / "program_waves.txt"), PROGRAM_PLAN)
     except WaveError as problem:
         raise SimulationError(f"program: {problem}") from None
+
+
+def erase_bench(setup):
+    """The erase bench's own deck at this corner, measured as the erase bench measures it."""
+    title, circuit, control = split_deck(inline(BENCHES / "erase.sp", setup.cells))
+    run(setup, "erase", title, circuit, control)
+    try:
+        return erase_figures(Waves.read(setup.folder / "erase" / "erase_waves.txt"))
+    except WaveError as problem:
+        raise SimulationError(f"erase: {problem}") from None
+
+
+def erase_blocks(setup, blocks):
+    """The erase model's figures, from a run of a cell written to 1.2 V and put to sleep at this corner."""
+    erase.check_overlay()
+    charge_gain = error.charge_gain(blocks.coupling, blocks.gate_share, blocks.gain[1])
+    charge = (error.TARGET_HIGH - erase.GOAL) / charge_gain
+    found = block_deck(setup, "erase_start", "erase_start.sp", target=error.TARGET_HIGH, erase_charge=charge)
+    if found["pd_asleep"] < 0.9 * corner_value("VDD"):
+        raise SimulationError(f"erase_start: pd sits at {found['pd_asleep']:.3f} V, so the blocks are not asleep")
+    if abs(found["written_v"] - error.TARGET_HIGH) > WRITTEN_TOLERANCE:
+        raise SimulationError(f"erase_start: the preset left V_cg at {found['written_v']:.4f} V, "
+                              f"not at {error.TARGET_HIGH} V")
+    for label, level in VTUN_READINGS.items():
+        if abs(found[f"vtun_{label}"] - level) > VTUN_TOLERANCE:
+            raise SimulationError(f"erase_start: vtun reads {found[f'vtun_{label}']:.4f} V, not {level} V")
+    if found["tunnelled_fc"] * 1e-15 * charge_gain > TUNNELLED_LIMIT:
+        raise SimulationError(f"erase_start: {found['tunnelled_fc']:.3g} fC tunnelled before the gate was read")
+
+    slope = (found["fg_105"] - found["fg_95"]) / (found["vtun_105"] - found["vtun_95"])
+    return erase.Erase(
+        written=found["written_v"], gate_start=found["fg_100"] + slope * (erase.VTUN - found["vtun_100"]),
+        gate_slope=slope, total=found["total_ff"] * 1e-15, charge_gain=charge_gain)
 
 
 def characterise(setup):
@@ -230,6 +274,45 @@ def report(blocks, predicted, contributions, left_out, measured):
     return lines
 
 
+def erase_report(model, measured):
+    lines = []
+
+    def figure(name, value):
+        lines.append(f"{name} = {value:.6g}")
+
+    modelled = erase.erase_time(model)
+    grid, times = erase.curve(model)
+    figure("erase_ms_model", 1e3 * modelled)
+    figure("erase_ms", measured["erase_ms"])
+    figure("erase_agreement_pct", erase.agreement_pct(1e3 * modelled, measured["erase_ms"]))
+    figure("erase_ms_model_9v5", 1e3 * times[0])
+    figure("erase_ms_model_10v5", 1e3 * times[-1])
+    figure("erase_written_v", model.written)
+    figure("erase_gate_v", model.gate_start)
+    figure("erase_gate_slope", model.gate_slope)
+    figure("erase_total_ff", 1e15 * model.total)
+    figure("erase_charge_per_level_ff", 1e15 / model.charge_gain)
+    figure("erase_field_mv_per_cm", 1e-8 * erase.field(model, erase.VTUN))
+    figure("erase_bench_vtun_v", measured["vtun_v"])
+    lines.append(f"Erase figures rest on the literature's tunnelling constants (Lenzlinger and Snow): "
+                 f"A = {erase.FN_A:g} A/V2, B = {1e-2 * erase.FN_B:g} V/cm, on t_ox = {1e9 * erase.OXIDE:g} nm "
+                 f"and {1e12 * model.area:g} um2 of Mtun.")
+    return lines, (grid, times)
+
+
+def write_erase_curve(path, curve):
+    with open(path, "w") as handle:
+        handle.write("vtun_v,erase_ms\n")
+        for vtun, time in zip(*curve):
+            handle.write(f"{vtun:.3f},{1e3 * time:.6f}\n")
+
+
+def write_erase_point(path, measured):
+    with open(path, "w") as handle:
+        handle.write("vtun_v,erase_ms\n")
+        handle.write(f"{measured['vtun_v']:.6f},{measured['erase_ms']:.6f}\n")
+
+
 def write_curve(path, predicted):
     with open(path, "w") as handle:
         handle.write("target_v,error_mv,fast_error_mv\n")
@@ -244,13 +327,24 @@ def main(argv=None):
     try:
         setup = Setup(args.config, os.environ.get("SIGNOFF_HEADER", ""), os.environ.get("SIGNOFF_NETLIST", ""),
                       os.environ.get("SIGNOFF_DIR", ""))
+        # One side thread, so that no more than two ngspice runs at once
         with concurrent.futures.ThreadPoolExecutor(max_workers=1) as side:
             transistors = side.submit(program, setup)
-            blocks, contributions, left_out = characterise(setup)
-            predicted = error.prediction(blocks)
+            erased = side.submit(erase_bench, setup)
+            try:
+                blocks, contributions, left_out = characterise(setup)
+                predicted = error.prediction(blocks)
+                erase_model = erase_blocks(setup, blocks)
+            except BaseException:
+                erased.cancel()
+                raise
             measured = transistors.result()
+            measured_erase = erased.result()
         write_curve(setup.folder / "stop_error_curve.csv", predicted)
-        for line in report(blocks, predicted, contributions, left_out, measured):
+        erase_lines, erase_curve = erase_report(erase_model, measured_erase)
+        write_erase_curve(setup.folder / "erase_curve.csv", erase_curve)
+        write_erase_point(setup.folder / "erase_bench.csv", measured_erase)
+        for line in report(blocks, predicted, contributions, left_out, measured) + erase_lines:
             print(line)
     except (SimulationError, error.ModelError, OSError) as problem:
         print(f"model bench: {problem}", file=sys.stderr)
