@@ -80,6 +80,8 @@ plots: all layout-plot
 	for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) model --corner $$corner --samples 0 || exit 1; \
 	  cp build/signoff/alyinject.sim.model/spec/model/$$corner/stop_error_curve.csv build/plots/model_$$corner.csv || exit 1; \
+	  cp build/signoff/alyinject.sim.model/spec/model/$$corner/erase_curve.csv build/plots/erase_$$corner.csv || exit 1; \
+	  cp build/signoff/alyinject.sim.model/spec/model/$$corner/erase_bench.csv build/plots/erase_bench_$$corner.csv || exit 1; \
 	done
 	$(PYTHON) -m measure.plots doc/figures
 

@@ -75,6 +75,27 @@ def model_plot(curves, target):
     plt.close(figure)
 
 
+def erase_plot(curves, points, target):
+    """Erase time against vtun, one curve a corner from the model bench's erase_curve.csv, and the
+    erase deck's time at 10 V that the same run measured, from its erase_bench.csv."""
+    figure, axes = plt.subplots(figsize=(7, 4))
+    for corner, table in curves.items():
+        rows = np.genfromtxt(table, delimiter=",", names=True)
+        point = np.genfromtxt(points[corner], delimiter=",", names=True)
+        line, = axes.semilogy(rows["vtun_v"], rows["erase_ms"], label=f"{corner}, model")
+        axes.semilogy([point["vtun_v"]], [point["erase_ms"]], "o", color=line.get_color(),
+                      label=f"{corner}, erase deck {float(point['erase_ms']):.0f} ms")
+    axes.set_xlabel("vtun (V)")
+    axes.set_ylabel("erase time, 1.2 V to 0.85 V (ms)")
+    axes.set_title("Erase time from the model bench at each corner, extracted core\n"
+                   "Tunnelling constants from the literature (Lenzlinger and Snow), not measured", fontsize=10)
+    axes.grid(True, which="both", linewidth=0.3)
+    axes.legend(fontsize=8, ncol=2)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+    plt.close(figure)
+
+
 def main(argv=None):
     folder = Path((argv or sys.argv[1:] or ["doc/figures"])[0])
     folder.mkdir(parents=True, exist_ok=True)
@@ -83,6 +104,9 @@ def main(argv=None):
     read_plot(RUNS / "alyinject.sim.read_curve/spec/read_curve/tt/read_curve.txt", folder / "read_curve_tt.png")
     model_plot({corner: Path("build/plots") / f"model_{corner}.csv" for corner in ("tt", "ss_cold", "ff_hot")},
                folder / "model_stop_error.png")
+    erase_plot({corner: Path("build/plots") / f"erase_{corner}.csv" for corner in ("tt", "ss_cold", "ff_hot")},
+               {corner: Path("build/plots") / f"erase_bench_{corner}.csv" for corner in ("tt", "ss_cold", "ff_hot")},
+               folder / "erase_time.png")
     return 0
 
 
