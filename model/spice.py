@@ -8,6 +8,8 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+|nan|inf|-inf)\s*$")
+# ngspice prints "Timestep too small" and then "simulation aborted", and still exits 0
+ABORTED = re.compile(r"timestep too small|simulation aborted", re.IGNORECASE)
 INCLUDE = re.compile(r"^\s*\.include\s+\"?([^\"\s]+)\"?\s*$", re.IGNORECASE)
 
 
@@ -109,7 +111,7 @@ def run(setup, name, title, circuit, control, timeout=3600):
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {result.returncode}; see {log}")
     problems = [line for line in text.splitlines() if re.match(r"\s*(error|fatal)\b", line, re.IGNORECASE)
-                or "failed!" in line or "timestep too small" in line]
+                or "failed!" in line or ABORTED.search(line)]
     if problems:
         raise SimulationError(f"{name}: {problems[0].strip()}; see {log}")
     return figures(text, name)

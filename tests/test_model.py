@@ -1,10 +1,13 @@
 import dataclasses
 import math
+import re
+import subprocess
+import types
 
 import pytest
 
 from model import bench, error
-from model.spice import SimulationError, Setup, figures
+from model.spice import SimulationError, Setup, figures, run
 
 # 0.8 nA into 400 fF with C_T = 400 / 0.9 fF and a gain of 1e6: 2.000 V/ms
 PLAIN = error.Blocks(
@@ -176,3 +179,16 @@ def test_a_deck_without_control_fails():
     from model.spice import split_deck
     with pytest.raises(SimulationError, match="no .control"):
         split_deck("title\nR1 a 0 1k\n.end\n")
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 1.11535e-05, timestep = 1.25e-15",
+                                  "simulation aborted"])
+def test_an_aborted_transient_fails_though_ngspice_exits_0(monkeypatch, tmp_path, line):
+    def ngspice(command, cwd, stdout, stderr, timeout):
+        stdout.write(f"Reference value :  1.1e-05\r{line}\n\nwritten_v = 1.2\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(subprocess, "run", ngspice)
+    setup = types.SimpleNamespace(folder=tmp_path, spiceinit=lambda: "", preamble=lambda: "")
+    with pytest.raises(SimulationError, match=re.escape(line.split(";")[0])):
+        run(setup, "erase", "title", "", ".control\n.endc")
