@@ -8,7 +8,7 @@ import pathlib
 import re
 import sys
 
-from measure.erase import figures as erase_figures
+from measure.erase import figures as erase_figures, read_phases
 from measure.program import figures as program_figures
 from measure.waves import WaveError, Waves
 
@@ -146,7 +146,7 @@ def erase_bench(setup):
     title, circuit, control = split_deck(inline(BENCHES / "erase.sp", setup.cells))
     run(setup, "erase", title, circuit, control)
     try:
-        return erase_figures(Waves.read(setup.folder / "erase" / "erase_waves.txt"))
+        return erase_figures(*read_phases(setup.folder / "erase"))
     except WaveError as problem:
         raise SimulationError(f"erase: {problem}") from None
 
