@@ -57,9 +57,10 @@ Pins
    * - iout[7:0]
      - analog out
      - read currents, one for each cell
-   * - qmon[7:0]
-     - simulation only
-     - charge monitor of the injection model (1 V for 10 fC)
+   * - vtun
+     - analog in
+     - tunnelling well of the eight cells: 0 V in use, 10 V (at most
+       10.5 V) from the host during an erase
    * - pd
      - digital in
      - power-down, high in sleep
@@ -97,6 +98,11 @@ held clear while inj_en is low. Its own pins are:
    * - rewrite
      - in
      - with start, allows a write to a cell that has been written
+   * - erase
+     - in
+     - asynchronous, high for the whole erase: puts the macro to sleep and
+       clears every status and written flag without the clock; a start is
+       taken from the third clock edge after it falls
    * - busy
      - out
      - high from an accepted start until the macro sleeps again
@@ -112,7 +118,8 @@ held clear while inj_en is low. Its own pins are:
      - the last write ran 65535 cycles (6.55 ms) without a stop
    * - refused
      - out
-     - the last start named a written cell without rewrite
+     - the last start named a written cell without rewrite (a start
+       dropped during an erase leaves it low)
 
 A write
 -------
@@ -150,18 +157,21 @@ The program bench shows a whole write of each target at tt:
 Rules of use
 ------------
 
-Every write adds charge and there is no erase, so a cell can only be moved
-up. The sequencer keeps a written flag for each cell, set when a write ends
-with done, at_target or timeout, and refuses a start to a written cell
-unless rewrite is high (refused is set, and the last status is kept).
+A write only adds charge, so it can only move a cell up. The sequencer keeps
+a written flag for each cell, set when a write ends with done, at_target or
+timeout, and refuses a start to a written cell unless rewrite is high
+(refused is set, and the last status is kept). An erase takes charge off
+every cell of the column at once and clears every flag.
 
-- Write each cell once after reset. A second write of a finished cell would
-  add the charge of one comparator and stop delay again, S (t_comp + t_stop)
-  in the error model, about 0.13 mV at tt, and more with every repeat.
+- Write each cell once after reset or after an erase. A second write of a
+  finished cell would add the charge of one comparator and stop delay again,
+  S (t_comp + t_stop) in the error model, about 0.13 mV at tt, and more with
+  every repeat.
 - Set rewrite only to raise a target on purpose. The new target must lie
   above the cell's present value. A cell that is already above it trips at
   once, takes one stop delay's worth of charge (the 0.13 mV above) and
-  reports at_target, and nothing can take charge off again.
+  reports at_target. To lower a cell, erase the column and write every cell
+  again.
 - at_target means the cell was at or above its target when injection was
   armed. Its value is whatever it held before, not the new target.
 - A timeout means the cell injected for 6.55 ms without reaching its target
@@ -170,6 +180,47 @@ unless rewrite is high (refused is set, and the last status is kept).
   without rewrite. Read it before writing it again.
 - rst_n clears every written flag. After a reset the sequencer no longer
   knows which cells were written, so the host must keep that record.
+
+Erase
+-----
+
+Each cell carries Mtun, a 2 x 2 um pfet_g5v0d10v5 whose source, drain and
+n-well sit on vtun and whose gate is the floating gate. The eight Mtun share
+one n-well. With vtun at 10 V, electrons tunnel off every floating gate
+through Mtun's oxide (Fowler-Nordheim), so the written level of every cell
+falls. A cell written high erases faster than one written low, because the
+field across the oxide is larger, so an erase also brings the cells closer
+together. The erase is defined by the level it reaches: 1 s at 10 V brings a
+cell written to 1.2 V below 0.85 V at every corner, and leaves every cell
+written up to 1.2 V below 0.86 V. A write to the lowest target, 0.9 V, then
+starts at least 40 mV below it, as a write must.
+
+The erase sequence:
+
+1. Let any write finish (busy low), or give up on it: erase ends it.
+2. Raise the sequencer's erase input. The macro sleeps at once (pd high,
+   every sel low, inj_en low), with or without the clock, which may stop.
+3. Raise vtun to 10 V, hold it for 1 s, and bring it back to 0 V.
+4. Lower erase. The sequencer takes a start from the third clock edge
+   after it, and every cell can be written without rewrite.
+
+Rules of use:
+
+- Erase only with the macro asleep and the erase input high for the whole
+  time vtun is above 0 V. The benches never erase with a cell selected.
+- vtun must stay at or below 10.5 V, the rating of the g5v0d10v5 junctions.
+  Below 9.5 V the erase slows sharply (the curve below).
+- An erase wears the tunnelling oxide. No endurance or retention after
+  cycling has been simulated, and the model has no such term.
+- Every erase figure rests on the tunnelling constants of Lenzlinger and
+  Snow (Fowler-Nordheim Tunneling into Thermally Grown SiO2: A = 1.15e-6
+  A/V2, B = 2.53e8 V/cm, for a 3.2 eV barrier and an effective mass of
+  0.42 m0), applied to the kit's oxide thickness for g5v0d10v5 (11.75 nm).
+  The kit has no tunnelling model, so the erase time has not been checked
+  against this oxide, and a real erase time may differ by a large factor.
+  Check it on silicon before the 1 s is relied on.
+
+ERASE_RESULTS
 
 Performance
 -----------

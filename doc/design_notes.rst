@@ -360,3 +360,80 @@ the model bench's values, and adding ``set ng_nomodcheck``, which signoff
 sets for its own runs, gave the program bench's exactly. The model bench now
 sets it too. So the stop error at ss_cold carries about 0.02 mV of numerical
 spread between two equally valid simulator settings, far below the limits.
+
+The charge overlay against the first cut
+----------------------------------------
+The floating gate's charge left the cell's netlist for a bench overlay
+(va/fgcharge.va, placed by benches/overlay.spice), so that spice/ holds kit
+devices only. The cell gained a 100 ohm local-interconnect probe between
+Minj's source and its well, across which the overlay's 10 mohm sense reads
+the channel current, and took its select inverter from the column. Before
+Mtun or anything else changed, ``signoff run signoff/alyinject.toml`` on the
+overlay (commit 01029a2) was compared with the same run on commit b065cbf.
+Every figure agreed to the printed digits or within reltol, except the
+1.2 V write's signed stop error, which moved by +0.011 mV at tt, -0.021 mV
+at ss_cold and -0.020 mV at ff_hot, and the same write at 5 V/ms at tt
+(+0.020 mV). The worst-of-both stop error moved by +0.0003, -0.0209 and
+-0.0203 mV. The circuit is the same, and the move is the trip of the second
+write shifting by about 15 ns in time, so we take it for the simulator's
+step sequence, which an added node changes. The two runs' program decks at
+ss_cold, rerun by hand with reltol tightened from 1e-4 to 1e-5, gave +0.0848
+and +0.0947 mV on both commits, equal within 5 uV, so the spread is the
+simulator's. The same 0.02 mV spread between equally valid simulator
+settings was seen before in the model bench's own program run.
+
+Operating points with the 10 mohm sense
+---------------------------------------
+The model bench's closed-loop noise run failed its operating point at tt on
+the overlay (gmin and source stepping failed, "Transient op failed",
+commit 01029a2 in a full ``signoff run``). The same deck converged with the
+overlay's sense at 1 ohm, and with the unselected cells' retention paths at
+1 Gohm. With the shared drain on vneg, every unselected cell has 2.5 V across
+its injection junction, and any small voltage across the 10 mohm sense reads
+as a large channel current whose injection the 1e15 ohm retention path
+can't return, so the gates' rows of the matrix are near singular. The sense
+must stay at 10 mohm, so loop_ac and the loop noise run lower the unselected
+cells' retention paths to 1 Gohm. No gate moves, because no DC current flows
+into an unselected gate.
+
+Erase bench timesteps
+---------------------
+ngspice never steps past the tran step, and the erase must cover 1 s. One
+transient at ``tran 1m`` stopped with "Timestep too small" at 11.15 us at
+ss_cold, in the wake before the second write (``signoff sim
+signoff/alyinject.toml erase --corner ss_cold``), and at ``tran 100u`` it
+passed the writes and stopped at the wake after the erase (at 1.0001 s). The
+bench now runs three transients: the writes and first readbacks at 50 ns,
+the erase asleep at 1 ms, and the second readbacks at 50 ns. Between phases
+each cell's retention path is set to the V(fg, cg) the phase before ended on,
+with the macro asleep at both ends, so the charge carries over exactly. At
+tt and ff_hot the three-phase bench gave the one-transient bench's erase
+time to 0.01 %. The third phase's operating point then failed at ss_cold
+with the erased gates, for the same reason as the loop noise run above, so
+each phase's operating point takes the retention paths at 1 Gohm, and the
+first nanosecond restores 1e15 ohm.
+
+The model bench's program run at ss_cold
+----------------------------------------
+In the ``signoff run`` of commit b065cbf made to compare with the overlay,
+the model bench failed at ss_cold: its own program run stopped at the first
+preset with "Too many iterations without convergence" where the deck pauses
+(3.35 us), and after that the sequencer's outputs stayed low, so the run
+found no write. The program bench's deck, in the same run, passed. The same
+message appeared in the overlay's run at ss_cold and ff_hot without harm,
+and three reruns of the failing deck cut at 2 us selected the cell normally.
+The cause is not shown. Our guess is the co-simulation losing its ports when
+the paused analysis is marked as failed, as it does after a second analysis.
+The model bench fails loudly when this happens, and no figure is taken from
+such a run.
+
+The erase model's gate capacitance
+----------------------------------
+The erase model first took C_T at erase bias from an AC probe of the cell,
+which read 407 fF at 10 MHz and 413 fF at 10 kHz at tt, against 417.2 fF from
+a charge step in the same circuit and 417.5 fF from the erase bench's gate
+voltage against its charge monitor. With the AC value the model ran 1.25 %
+off the bench. The model's block run now pushes the erase's own charge onto
+the gate at 10 V and reads the step. Why the AC probe reads low is a guess:
+the retention path, made stiff for the operating point, in series with the
+select switches.
