@@ -155,17 +155,22 @@ module sequencer_tb;
     erased($sformatf("asleep at once after the erase %s", when));
   endtask
 
-  // Keeps erase high for some clock cycles, checking the outputs on every
-  // falling edge, and drops it 20 ns after a falling edge.
-  task automatic hold_erase(input int cycles, input string when);
-    bit held;
-
+  // Asleep with no status on every falling edge for some cycles
+  task automatic quiet(input int cycles, output bit held);
     held = 1'b1;
     repeat (cycles) begin
       @(negedge clk);
       held &= pd === 1'b1 && sel === 8'd0 && inj_en === 1'b0 && busy === 1'b0;
       held &= done === 1'b0 && at_target === 1'b0 && timeout === 1'b0 && refused === 1'b0;
     end
+  endtask
+
+  // Keeps erase high for some clock cycles, checking the outputs on every
+  // falling edge, and drops it 20 ns after a falling edge.
+  task automatic hold_erase(input int cycles, input string when);
+    bit held;
+
+    quiet(cycles, held);
     check(held, $sformatf("asleep with no status through the erase %s", when));
     #20;
     erase = 1'b0;
@@ -175,12 +180,7 @@ module sequencer_tb;
   task automatic nothing_after(input int cycles, input string when);
     bit held;
 
-    held = 1'b1;
-    repeat (cycles) begin
-      @(negedge clk);
-      held &= pd === 1'b1 && sel === 8'd0 && inj_en === 1'b0 && busy === 1'b0;
-      held &= done === 1'b0 && at_target === 1'b0 && timeout === 1'b0 && refused === 1'b0;
-    end
+    quiet(cycles, held);
     check(held, $sformatf("no wake and no status in the %0d cycles after the erase %s", cycles, when));
   endtask
 

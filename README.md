@@ -12,6 +12,18 @@ V_cg ramps linearly, at about 2 V/ms. A comparator watches cgbus against vtarg a
 injection through a stop latch and the drain switch, with no clock in that path. The
 sequencer only selects the cell, waits out the wake-up, arms, and reports the result.
 
+An erase takes charge off all eight cells at once by Fowler-Nordheim tunnelling. Each cell
+carries a small pFET capacitor (Mtun) on its floating gate, with its well on the vtun pin. With
+the macro asleep and the sequencer's erase input high, the host holds vtun at 10 V for 1 s, and
+every written level falls below 0.86 V, so each cell can be written again from below its lowest
+target.
+
+The netlists in spice/ hold the kit's devices only. The charge that moves on and off each
+floating gate has no kit device, so every bench adds it as an overlay: a Verilog-A model for
+each cell (va/fgcharge.va), placed by benches/overlay.spice on the nets that the cell labels
+(fg, cg, chan and src). It reads the injection transistor's channel current across a 100 ohm
+probe resistor in the cell, and its charge monitors (qmon0 to qmon7) are bench nodes.
+
 ```
  vtarg ----------------------------------------+
                                                v
@@ -135,7 +147,7 @@ Four planted faults are [[fault]] entries, each a patch applied to a copy:
 | vcg_read | analog in | control-gate level of every cell that is not being written (1.5 V) |
 | vread | analog in | source of every read pFET (0.55 V) |
 | iout[7:0] | analog out | read currents, drains of the read pFETs |
-| qmon[7:0] | simulation only | charge monitor of the injection model, 1 V per 10 fC |
+| vtun | analog in | tunnelling well of the eight cells: 0 V in use, 10 V (at most 10.5 V) during an erase |
 | pd | digital in | power-down, high in sleep |
 | sel[7:0] | digital in | one-hot cell select |
 | inj_en | digital in | arms injection; low clears the stop latch |
@@ -143,7 +155,10 @@ Four planted faults are [[fault]] entries, each a patch applied to a copy:
 
 The sequencer (rtl/sequencer.sv) drives pd, sel and inj_en from a 10 MHz clock and adds
 busy, done, at_target, timeout and refused. A written cell takes another write only with
-rewrite set, because there is no erase and every write adds charge.
+rewrite set or after an erase, because every write adds charge. Its erase input acts without
+the clock, as rst_n does: while it is high the macro sleeps, a write in progress ends with
+neither done nor at_target, a start is dropped and every written flag is clear. A start is
+taken from the third clock edge after erase falls.
 
 ## Using it
 
@@ -156,11 +171,12 @@ into build/venv.
 
 | Command | What it does |
 |---|---|
-| `make write` | builds the injection model and the sequencer image, then writes cell 2 to 0.9 V and cell 5 to 1.2 V at tt and prints the figures (`CORNER=ss_cold` for another corner) |
+| `make write` | builds the charge overlay and the sequencer image, then writes cell 2 to 0.9 V and cell 5 to 1.2 V at tt and prints the figures (`CORNER=ss_cold` for another corner) |
+| `make erase-write` | writes cell 5 to 1.2 V, erases the column at 10 V for 1 s, then writes cell 5 to 1.2 V again from its erased level, outside CI |
 | `make test` | the test command: builds everything (the layouts too), runs the unit tests, the sequencer's Icarus testbench and reset test, and `signoff run` on each configuration in signoff/ |
 | `make bench BENCH=loop_ac CORNER=ff_hot` | one bench at one corner |
 | `make layout` | builds build/layout/{ota,comparator,bias}.gds from the layout scripts |
-| `make plots` | remakes the plots in doc/figures from fresh tt runs, the model at every corner and the built GDS |
+| `make plots` | remakes the plots in doc/figures from fresh tt runs, the model at every corner (stop error and erase time) and the built GDS |
 | `make crossings` | each block's shortest bench at the crossed corners, outside CI |
 
 The datasheet (doc/datasheet.rst) gives the write sequence, the read interface and the rules
