@@ -437,3 +437,14 @@ off the bench. The model's block run now pushes the erase's own charge onto
 the gate at 10 V and reads the step. Why the AC probe reads low is a guess:
 the retention path, made stiff for the operating point, in series with the
 select switches.
+
+The target at the trip
+----------------------
+The first ``make erase-write`` at tt printed a stop error of +0.327 mV for
+the write after the erase, against +0.146 mV for the program bench's 1.2 V
+write. Its trace of vtarg showed the cause: the measurement read the target
+at the trip, where the comparator's switching kicks vtarg down by up to
+0.3 mV through its 1 kohm source for a few tens of ns, and that trip landed
+in the dip (1.19982 V). The target is now read 0.3 us before the trip, where
+V_cg is read, and the same run measures +0.147 mV. The program bench's trips
+had landed before the dip, so their targets read within 1 uV of the source.

@@ -3,6 +3,8 @@
 During the steady ramp V_cg = V_cg0 + k Q_inj. We take k from the last 5 us of ramp before the
 trip, and refer all the charge written after t_a (just before the trip) to V_cg with it. Parking
 the drain moves V_cg but not the charge, so that shows up as readback offset, not as stop error.
+The target is read at t_a too, because the comparator's switching kicks vtarg by a few tenths of
+a mV through its source resistance at the trip itself.
 """
 
 import argparse
@@ -59,7 +61,7 @@ def measure_write(waves, cell, label, after=0.0, flagged=True):
     write.ramp = rise / RAMP_WINDOW
     finished = write.end - 0.1e-6
     write.written = waves.at("cgbus", before) + write.gain * (waves.at(charge, finished) - waves.at(charge, before))
-    write.target = waves.at("vtarg", write.trip)
+    write.target = waves.at("vtarg", before)
     write.readback = waves.at("cgbus", finished) - write.written
     if flagged:
         flags = [name for name in ("done", "at_target", "timeout") if waves.at(name, finished) > half]

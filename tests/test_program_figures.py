@@ -60,6 +60,17 @@ def test_known_errors_and_signs():
     assert found["read_slope5_pct_per_mv"] == pytest.approx(-2.0, rel=0.01)
 
 
+def test_target_kick_at_the_trip_is_not_error():
+    waves = synthetic([(2, 1e-6, 0.9, 0.4e-3), (5, 40e-6, 1.2, -0.9e-3)], end=80e-6)
+    for cell, start, target, error in [(2, 1e-6, 0.9, 0.4e-3), (5, 40e-6, 1.2, -0.9e-3)]:
+        trip = start + 2.2e-6 + (0.040 + error) / 2e3 + 0.1e-6
+        kicked = (waves.time > trip - 30e-9) & (waves.time < trip + 30e-9)
+        waves.columns["vtarg"][kicked] -= 0.3e-3
+    found = figures(waves, parse_plan(["2:09", "5:12"]))
+    assert found["error_09_mv"] == pytest.approx(0.4, abs=0.02)
+    assert found["error_12_mv"] == pytest.approx(-0.9, abs=0.02)
+
+
 def test_worst_in_both_orders():
     first = synthetic([(2, 1e-6, 0.9, 1.0e-3), (5, 40e-6, 1.2, -2.5e-3)], end=80e-6)
     second = synthetic([(2, 1e-6, 0.9, -2.5e-3), (5, 40e-6, 1.2, 1.0e-3)], end=80e-6)
