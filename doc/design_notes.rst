@@ -447,4 +447,4 @@ at the trip, where the comparator's switching kicks vtarg down by up to
 0.3 mV through its 1 kohm source for a few tens of ns, and that trip landed
 in the dip (1.19982 V). The target is now read 0.3 us before the trip, where
 V_cg is read, and the same run measures +0.147 mV. The program bench's trips
-had landed before the dip, so their targets read within 1 uV of the source.
+had landed before the dip, so their targets read within 5 uV of the source.
