@@ -7,10 +7,7 @@ save v(xdut.cgbus) v(vtun) v(inj_en) v(sel2) v(sel5) v(qmon2) v(qmon5) v(vdd) v(
 * never steps past the tran step, so the erase takes 1 ms steps and the
 * others 50 ns. Between phases every cell's retention path is set to the
 * V(fg, cg) that the phase before ended on, asleep as the next one starts,
-* so the charge carries over. Its resistance is 1 Gohm for the operating
-* point and the first nanosecond, because at 1e15 ohm the gate's row of the
-* matrix is near singular and the operating point failed at ss_cold; with no
-* other DC current into the gate the solution is the same.
+* so the charge carries over.
 
 * Starting charge well below target, as in the program bench
 alter ncharge2 vstore = -1.30
@@ -60,6 +57,5 @@ alter vsel5 pwl = [ 0 0 1 0 ]
 alter vinj_en pwl = [ 0 0 1 0 ]
 alter vvtun pwl = [ 0 0 10u 0 20u 10 1.00002 10 1.00003 0 ]
 tran 1m 1.00005
-.include erase_release.spice
 wrdata erase_sleep.txt vtun qmon2 qmon5 vdd
 

@@ -391,10 +391,17 @@ overlay's sense at 1 ohm, and with the unselected cells' retention paths at
 1 Gohm. With the shared drain on vneg, every unselected cell has 2.5 V across
 its injection junction, and any small voltage across the 10 mohm sense reads
 as a large channel current whose injection the 1e15 ohm retention path
-can't return, so the gates' rows of the matrix are near singular. The sense
-must stay at 10 mohm, so loop_ac and the loop noise run lower the unselected
-cells' retention paths to 1 Gohm. No gate moves, because no DC current flows
-into an unselected gate.
+can't return, so the gates' rows of the matrix are near singular. Once Mtun
+was in, the power-down bench's operating point failed the same way at
+ff_hot (commit 09c0a11 in a full ``signoff run``), with cell 2 selected and
+0.45 V across its parked injection junction, where 30 fA of injection would
+move a 1e15 ohm retention path by 30 V. The sense must stay at 10 mohm, so
+the overlay's retention path is now at most 1 Gohm at the operating point and
+in the AC and noise analyses about it, and 1e15 ohm once the transient
+starts. With no other DC current into a gate the operating point is the
+same, and where injection does flow at DC (loop_ac and the model's cell and
+loop noise runs) those benches set a lower resistance themselves. The
+power-down bench then gave 202.7 nA at ff_hot, as before.
 
 Erase bench timesteps
 ---------------------
@@ -409,9 +416,8 @@ each cell's retention path is set to the V(fg, cg) the phase before ended on,
 with the macro asleep at both ends, so the charge carries over exactly. At
 tt and ff_hot the three-phase bench gave the one-transient bench's erase
 time to 0.01 %. The third phase's operating point then failed at ss_cold
-with the erased gates, for the same reason as the loop noise run above, so
-each phase's operating point takes the retention paths at 1 Gohm, and the
-first nanosecond restores 1e15 ohm.
+with the erased gates, for the same reason as the loop noise run above,
+before the overlay's retention path got its 1 Gohm at the operating point.
 
 The model bench's program run at ss_cold
 ----------------------------------------
