@@ -220,7 +220,76 @@ Rules of use:
   against this oxide, and a real erase time may differ by a large factor.
   Check it on silicon before the 1 s is relied on.
 
-ERASE_RESULTS
+The erase bench (benches/erase.sp) writes cells 2 and 5 to 0.9 V and 1.2 V
+by a preset, reads each back at parked programming bias, puts the macro to
+sleep from bench sources, steps vtun to 10 V through 1 kohm for 1 s and reads
+both cells again. The level lost is the change of the readback, and the
+erase time follows cell 5's net-charge monitor, scaled by that loss. The
+figures below are from the same CI run as the performance table, on the
+extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Erase time at 10 V, cell 5 from 1.2 V to 0.85 V (ms)
+     - 1000
+     - 481
+     - 360
+     - 680
+   * - Level after 1 s at 10 V, cell 2 / cell 5 (mV)
+     - 860
+     - 596 / 678
+     - 533 / 601
+     - 661 / 764
+   * - Level lost, cell 2 / cell 5 (mV)
+     -
+     - 304 / 522
+     - 367 / 599
+     - 239 / 436
+   * - Erase time at 10 V from the model (ms), and its difference from the bench
+     -
+     - 479, -0.38 %
+     - 359, -0.29 %
+     - 677, -0.49 %
+   * - Floating gate of a 1.2 V cell asleep at vtun = 10 V, model's block run (V)
+     -
+     - -0.080
+     - -0.208
+     - +0.066
+   * - Field across Mtun's oxide at the start, model's block run (MV/cm)
+     -
+     - 8.58
+     - 8.69
+     - 8.45
+   * - C_T at erase bias, model's block run (fF)
+     -
+     - 418
+     - 470
+     - 369
+
+The budgets are the design's own, not the specification's. A cell written
+high falls further than one written low (522 mV against 304 mV at tt), so an erase
+also brings the cells closer together. The model (model/erase.py)
+integrates dQ/dt = I_tun(V_tun - V_fg(Q)) with V_fg(Q) = V_fg0 + Q / C_T from
+a short run of the loop and the cell at the same corner, which presets a
+1.2 V write, puts the blocks to sleep and steps vtun, and it refers the
+charge to the written level as the write does. It gives the erase time
+against vtun:
+
+.. image:: figures/erase_time.png
+   :alt: erase time against vtun from 9.5 to 10.5 V at each corner, with the erase bench's point at 10 V
+
+A write after an erase starts far below its target. ``make erase-write``
+writes cell 5 to 1.2 V, erases the column for 1 s at 10 V, and writes cell 5
+to 1.2 V again with the loop armed from bench sources and the stop latch
+ending the write: at tt the write started at 680 mV, took 259 us at
+2.01 V/ms, and stopped 0.15 mV above the target, as the program bench's
+1.2 V write does (EW_RUN).
 
 Performance
 -----------

@@ -454,3 +454,19 @@ at the trip, where the comparator's switching kicks vtarg down by up to
 in the dip (1.19982 V). The target is now read 0.3 us before the trip, where
 V_cg is read, and the same run measures +0.147 mV. The program bench's trips
 had landed before the dip, so their targets read within 5 uV of the source.
+
+Mismatch samples that stopped at the trip
+-----------------------------------------
+In the CI run of commit 129fec7, two of the 20 mismatch samples of the
+program bench at tt stopped with "Timestep too small": sample 11 at
+23.2 us and sample 8 at 76.9 us, each just as its comparator began to trip.
+Sample 8's deck, rerun by hand, stopped at the same instant, and ran to the
+end with the overlay's sense at 1 ohm. Written as a 10 mohm conductance, the
+sense turned every volt across it into 100 A of channel current, so the
+injection pulled on the floating gate with about 0.1 S against the gate's
+0.4 pF, and Newton's iterations at the trip failed to settle. The sense is
+now written in voltage form, V = rsense I, so its current is an unknown of
+its own and injection depends on it with a gain near 1e-3. It still takes
+all but 1e-4 of the channel current. Both samples then ran to the end
+(+0.894 and +0.485 mV for the 0.9 V write, against +0.882 mV for sample 8
+with the 1 ohm sense, whose 1 % share slows its ramp by 1 %).

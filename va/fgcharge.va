@@ -23,7 +23,10 @@ module fgcharge(fg, cg, chan, src, drn, vtun, qmon);
     // Below this field the law gives nothing a double can hold
     parameter real field_floor = 1e8 from (0:inf);
 
-    // Channel current, read by a branch across the cell's probe resistor
+    // Channel current, read by a branch across the cell's probe resistor. The
+    // branch is written in voltage form, so that its current is an unknown of
+    // its own: as a 10 mohm conductance it gave injection a 0.1 S pull on the
+    // gate, and transients stopped at the comparator's trip.
     parameter real rsense = 0.01 from (0:inf);
 
     // Monitor of the net charge: V(qmon) = (Q_inj - Q_tun) / cmon
@@ -44,11 +47,12 @@ module fgcharge(fg, cg, chan, src, drn, vtun, qmon);
 
     parameter real ifloor = 1e-15 from (0:inf);
 
+    branch (src, chan) sense;
     real ichan, ipos, vsd, iinj, field, itun, gleak;
 
     analog begin
-        ichan = V(src, chan) / rsense;
-        I(src, chan) <+ ichan;
+        V(sense) <+ rsense * I(sense);
+        ichan = I(sense);
 
         // injection
         ipos = 0.5 * (ichan + sqrt(ichan * ichan + ifloor * ifloor));
