@@ -7,7 +7,11 @@ save v(xdut.cgbus) v(vtun) v(inj_en) v(sel2) v(sel5) v(qmon2) v(qmon5) v(vdd) v(
 * never steps past the tran step, so the erase takes 1 ms steps and the
 * others 50 ns. Between phases every cell's retention path is set to the
 * V(fg, cg) that the phase before ended on, asleep as the next one starts,
-* so the charge carries over.
+* so the charge carries over. Each phase's operating point takes the
+* retention paths at 1 Gohm, and the first nanosecond restores 1e15 ohm,
+* because at 1e15 ohm the gates' rows of the matrix are near singular and
+* operating points failed at ss_cold. With no other DC current into a gate
+* the solution is the same.
 
 * Starting charge well below target, as in the program bench
 alter ncharge2 vstore = -1.30
@@ -16,8 +20,11 @@ alter ncharge5 vstore = -1.60
 * Each preset pins V(fg, cg) through 300 kohm for 1 us, so that V_cg sits at
 * the target itself at injection bias, and inj_en falls 10 ns later: the cell
 * then holds the charge of a write that stopped at target.
-stop when time > 3.8u
+.include erase_hold.spice
 tran 50n 18u
+.include erase_release.spice
+stop when time > 3.8u
+resume
 let gate = v(xdut.xcolumn.xcell2.fg)
 let store = gate[length(gate) - 1] - 0.9
 alter ncharge2 vstore = $&store
@@ -56,6 +63,9 @@ alter vsel2 pwl = [ 0 0 1 0 ]
 alter vsel5 pwl = [ 0 0 1 0 ]
 alter vinj_en pwl = [ 0 0 1 0 ]
 alter vvtun pwl = [ 0 0 10u 0 20u 10 1.00002 10 1.00003 0 ]
+.include erase_hold.spice
 tran 1m 1.00005
+.include erase_release.spice
+resume
 wrdata erase_sleep.txt vtun qmon2 qmon5 vdd
 

@@ -51,6 +51,12 @@ Iprobe 0 cgbus dc 0 ac 0
 alter ncharge2 vstore = -1.7
 alter ncharge2 rleak = 1e6
 
+* The unselected cells' retention paths at 1 Gohm, which moves no gate,
+* because at 1e15 ohm the gates' rows of the matrix are near singular
+foreach cell 0 1 3 4 5 6 7
+  alter ncharge{$cell} rleak = 1e9
+end
+
 op
 let drain_v = v(xdut.drn)
 print drain_v

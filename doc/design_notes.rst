@@ -385,23 +385,29 @@ settings was seen before in the model bench's own program run.
 Operating points with the 10 mohm sense
 ---------------------------------------
 The model bench's closed-loop noise run failed its operating point at tt on
-the overlay (gmin and source stepping failed, "Transient op failed",
-commit 01029a2 in a full ``signoff run``). The same deck converged with the
+the overlay (gmin and source stepping failed, "Transient op failed", commit
+01029a2 in a full ``signoff run``). The same deck converged with the
 overlay's sense at 1 ohm, and with the unselected cells' retention paths at
-1 Gohm. With the shared drain on vneg, every unselected cell has 2.5 V across
-its injection junction, and any small voltage across the 10 mohm sense reads
-as a large channel current whose injection the 1e15 ohm retention path
-can't return, so the gates' rows of the matrix are near singular. Once Mtun
-was in, the power-down bench's operating point failed the same way at
-ff_hot (commit 09c0a11 in a full ``signoff run``), with cell 2 selected and
-0.45 V across its parked injection junction, where 30 fA of injection would
-move a 1e15 ohm retention path by 30 V. The sense must stay at 10 mohm, so
-the overlay's retention path is now at most 1 Gohm at the operating point and
-in the AC and noise analyses about it, and 1e15 ohm once the transient
-starts. With no other DC current into a gate the operating point is the
-same, and where injection does flow at DC (loop_ac and the model's cell and
-loop noise runs) those benches set a lower resistance themselves. The
-power-down bench then gave 202.7 nA at ff_hot, as before.
+1 Gohm. With the shared drain on vneg, every unselected cell has 2.5 V
+across its injection junction, and any small voltage across a 10 mohm
+conductance reads as a large channel current whose injection the 1e15 ohm
+retention path can't return, so the gates' rows of the matrix are near
+singular. Once Mtun was in, the power-down bench's operating point failed
+the same way at ff_hot (commit 09c0a11 in a full ``signoff run``). The
+sense, which must stay at 10 mohm, is now written in voltage form (see the
+note on mismatch samples below), and the power-down deck of that run then
+converged (202.7 nA, as before). loop_ac, the loop noise run and the erase
+bench set the unselected or all retention paths to 1 Gohm for their
+operating points. No gate moves, because no DC current flows into those
+gates.
+
+We also tried the retention path at 1 Gohm inside the overlay whenever the
+simulation time is zero, which covered every operating point at once. With
+it, two and then one of the 20 mismatch samples of the program bench stopped
+at the comparator's trip in CI (commits 129fec7 and cb0738d), and each of
+those three samples ran to the end without it. The cause is not shown. Our
+guess is that the model reads the simulation time in some transient
+evaluations as zero. The overlay no longer reads the time.
 
 Erase bench timesteps
 ---------------------
@@ -416,8 +422,9 @@ each cell's retention path is set to the V(fg, cg) the phase before ended on,
 with the macro asleep at both ends, so the charge carries over exactly. At
 tt and ff_hot the three-phase bench gave the one-transient bench's erase
 time to 0.01 %. The third phase's operating point then failed at ss_cold
-with the erased gates, for the same reason as the loop noise run above,
-before the overlay's retention path got its 1 Gohm at the operating point.
+with the erased gates, for the same reason as the loop noise run above, so
+each phase's operating point takes the retention paths at 1 Gohm, and the
+first nanosecond restores 1e15 ohm.
 
 The model bench's program run at ss_cold
 ----------------------------------------
@@ -461,7 +468,8 @@ In the CI run of commit 129fec7, two of the 20 mismatch samples of the
 program bench at tt stopped with "Timestep too small": sample 11 at
 23.2 us and sample 8 at 76.9 us, each just as its comparator began to trip.
 Sample 8's deck, rerun by hand, stopped at the same instant, and ran to the
-end with the overlay's sense at 1 ohm. Written as a 10 mohm conductance, the
+end with the overlay's sense at 1 ohm (the retention path then also read
+the simulation time, see above). Written as a 10 mohm conductance, the
 sense turned every volt across it into 100 A of channel current, so the
 injection pulled on the floating gate with about 0.1 S against the gate's
 0.4 pF, and Newton's iterations at the trip failed to settle. The sense is

@@ -39,16 +39,10 @@ module fgcharge(fg, cg, chan, src, drn, vtun, qmon);
     (*type="instance"*) parameter real vstore = -1.5;
     (*type="instance"*) parameter real rleak = 1e15 from (0:inf);
 
-    // At the operating point, and in the AC and noise analyses about it, the
-    // path is at most rop. At 1e15 ohm a gate's row of the matrix is near
-    // singular and operating points failed; with no other DC current into the
-    // gate the solution is the same.
-    parameter real rop = 1e9 from (0:inf);
-
     parameter real ifloor = 1e-15 from (0:inf);
 
     branch (src, chan) sense;
-    real ichan, ipos, vsd, iinj, field, itun, gleak;
+    real ichan, ipos, vsd, iinj, field, itun;
 
     analog begin
         V(sense) <+ rsense * I(sense);
@@ -74,11 +68,6 @@ module fgcharge(fg, cg, chan, src, drn, vtun, qmon);
 
         I(qmon) <+ ddt(cmon * V(qmon)) + V(qmon) / rmon - (iinj - itun);
 
-        // retention
-        if ($abstime > 0)
-            gleak = 1 / rleak;
-        else
-            gleak = max(1 / rleak, 1 / rop);
-        I(fg, cg) <+ gleak * (V(fg, cg) - vstore);
+        I(fg, cg) <+ (V(fg, cg) - vstore) / rleak;
     end
 endmodule
