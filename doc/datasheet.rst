@@ -4,13 +4,17 @@ alyinject datasheet
 alyinject writes the eight floating-gate cells of one filter-bank column and
 then sleeps. A write ramps the selected cell's control gate at about 2 V/ms,
 under feedback that holds its injection transistor's source still, and stops
-when the control gate reaches vtarg. In this release the OTA, comparator
-and bias are drawn, and every whole-circuit figure below comes from their
-extracted layouts together with the schematics of the cells, switches and
-level shifter. A Python model of the write (model/) predicts the stop error
-over the whole target range from the blocks' own figures, and the sequencer
-(rtl/sequencer.sv) has been through the kit's stock OpenROAD flow. Each
-figure names the run that made it and what was simulated.
+when the control gate reaches vtarg. An erase by Fowler-Nordheim tunnelling
+takes charge off all eight cells at once, so a column can be written again.
+In this release the OTA, comparator and bias are drawn, and every
+whole-circuit figure below comes from their extracted layouts together with
+the schematics of the cells, switches and level shifter. The floating gates'
+charge is a bench overlay (va/fgcharge.va) on the cells' labelled nets, so
+the netlists hold the kit's devices only. A Python model (model/) predicts
+the stop error over the whole target range and the erase time from the
+blocks' own figures, and the sequencer (rtl/sequencer.sv) has been through
+the kit's stock OpenROAD flow. Each figure names the run that made it and
+what was simulated.
 
 Operating conditions
 --------------------
@@ -289,15 +293,16 @@ writes cell 5 to 1.2 V, erases the column for 1 s at 10 V, and writes cell 5
 to 1.2 V again with the loop armed from bench sources and the stop latch
 ending the write: at tt the write started at 680 mV, took 259 us at
 2.01 V/ms, and stopped 0.15 mV above the target, as the program bench's
-1.2 V write does (EW_RUN).
+1.2 V write does (``make erase-write`` at commit 3ec820d, extracted core).
 
 Performance
 -----------
 
-From ``.ci/run`` on a clean clone of commit bf1e99f with an empty HOME, which
+From ``.ci/run`` on a clean clone of commit 3ec820d with an empty HOME, which
 ran ``signoff run`` on each configuration. Each of signoff/alyinject.toml,
 ota.toml, comparator.toml and bias.toml ended SIGNOFF PASS, with nothing on
-the pending list. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
+the pending list. The erase rows are budgets of the design, not limits of
+the specification. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
 resistors and capacitors high), ff_hot (1.98 V, 85 C, low), vneg = -2.5 V.
 "Extracted core" is the whole circuit with the OTA, comparator and bias from
 their layouts (capacitance only) and the rest from its schematic. A block
@@ -318,51 +323,44 @@ gives. Stretch rows are printed and gate nothing.
      - Bench
    * - Stop error, worst of 0.9 V and 1.2 V (mV)
      - 1.5 at tt, 3 at every corner
-     - 0.15
-     - 0.09
-     - 0.20
+     - 0.14
+     - 0.08
+     - 0.19
      - extracted core
      - program
    * - Signed stop error, 0.9 V / 1.2 V write (mV)
-     - 
-     - +0.15 / +0.13
-     - +0.07 / +0.09
-     - +0.17 / +0.20
+     -
+     - +0.13 / +0.14
+     - +0.08 / +0.08
+     - +0.19 / +0.17
      - extracted core
      - program
    * - Stop-error sigma, 1.2 V write, 20 mismatch samples (mV)
      - 1.2
-     - 0.62
-     - 
-     - 
+     - 0.60
+     -
+     -
      - extracted core
      - program
    * - Stop error at 5 V/ms, worst of both writes (mV)
      - 3 (stretch)
-     - 0.32
-     - 0.36
-     - 0.27
-     - extracted core
-     - program_fast
-   * - Signed stop error at 5 V/ms, 0.9 V / 1.2 V write (mV)
-     - 
-     - +0.32 / +0.30
-     - +0.34 / +0.36
-     - +0.27 / +0.27
+     - 0.31
+     - 0.35
+     - 0.26
      - extracted core
      - program_fast
    * - Ramp, program / program_fast (V/ms)
-     - 
+     -
      - 2.01 / 5.00
      - 1.31 / 4.98
      - 3.38 / 5.00
      - extracted core
      - program, program_fast
    * - Readback offset, drain parked (mV)
-     - 
-     - -19.1
-     - -16.5
-     - -23.4
+     -
+     - -19.3
+     - -16.6
+     - -23.7
      - extracted core
      - program
    * - Active current, both rails (uA)
@@ -373,7 +371,7 @@ gives. Stretch rows are printed and gate nothing.
      - extracted core
      - program
    * - Writes ended by done / timeouts
-     - 
+     -
      - 2 / 0
      - 2 / 0
      - 2 / 0
@@ -381,16 +379,16 @@ gives. Stretch rows are printed and gate nothing.
      - program
    * - Loop phase margin at -20 / 85 C (deg)
      - 55
-     - 67.5 / 68.8
-     - 67.1 / 68.3
-     - 67.5 / 67.9
+     - 67.3 / 68.9
+     - 66.3 / 68.4
+     - 67.6 / 68.1
      - extracted core
      - loop_ac
    * - Loop crossover at -20 / 85 C (MHz)
-     - 
-     - 13.9 / 13.7
-     - 11.2 / 11.2
-     - 17.3 / 17.4
+     -
+     - 13.8 / 13.5
+     - 11.1 / 11.1
+     - 17.2 / 17.1
      - extracted core
      - loop_ac
    * - OTA unity-gain bandwidth into 2 pF at -20 / 85 C (MHz)
@@ -424,14 +422,14 @@ gives. Stretch rows are printed and gate nothing.
    * - Comparator trip-point sigma at 1.2 V, 20 mismatch samples (mV)
      - 1.2
      - 0.79
-     - 
-     - 
+     -
+     -
      - extracted comparator
      - comparator_tran
    * - Power-down current, both rails (nA)
      - 500 at ff_hot
-     - 
-     - 
+     -
+     -
      - 203
      - extracted core
      - powerdown
@@ -451,11 +449,25 @@ gives. Stretch rows are printed and gate nothing.
      - model
    * - Repeatability sigma, worst over 0.9 to 1.2 V (uV, an estimate)
      - 340 (stretch)
-     - 259
-     - 248
-     - 296
+     - 263
+     - 251
+     - 301
      - model
      - model
+   * - Erase time at 10 V, cell 5 from 1.2 V to 0.85 V (ms)
+     - 1000 (budget)
+     - 481
+     - 360
+     - 680
+     - extracted core
+     - erase
+   * - Level after 1 s at 10 V, cell 2 / cell 5 (mV)
+     - 860 (budget)
+     - 596 / 678
+     - 533 / 601
+     - 661 / 764
+     - extracted core
+     - erase
 
 The programming loop, broken at the OTA output with the drain on vneg
 (loop_ac at tt and 27 C, extracted core, from ``make plots``):
@@ -473,11 +485,11 @@ process corner and the flow times its own slow and fast corners.
      - Limit
      - Value
      - Bench
-   * - Testbench failures (385 checks)
+   * - Testbench failures (613 checks)
      - 0
      - 0
      - sequencer_bench
-   * - Unknown output bits after reset, over 131826 clock edges
+   * - Unknown output bits after reset, over 132056 clock edges
      - 0
      - 0
      - sequencer_reset
@@ -487,16 +499,18 @@ process corner and the flow times its own slow and fast corners.
      - sequencer_flow
    * - Worst setup slack, slow / fast corner, 5 % derate, 100 ns clock (ns)
      - 0
-     - 9.48 / 9.75
+     - 9.51 / 9.76
      - sequencer_flow
    * - Worst hold slack, slow / fast corner (ns)
      - 0
-     - 0.81 / 0.22
+     - 0.48 / 0.22
      - sequencer_flow
 
 The worst setup path is the 10 ns bound on the asynchronous ``stopped``
 input into the synchroniser, which the constraints set in place of a clocked
-budget. The flow placed 276 cells and 102 tap cells in a 100 x 100 um die on
+budget. The erase input is asynchronous and its release passes a two-flop
+synchroniser, so its paths are not timed. The flow placed 264 cells and 102
+tap cells in a 100 x 100 um die on
 sky130hd, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty of the kit.
 
@@ -528,7 +542,7 @@ The bench also runs the program deck itself and compares.
      - ff_hot
    * - Comparator trip point less target, 0.9 / 1.2 V (mV)
      - +0.022 / +0.022
-     - -0.011 / -0.001
+     - -0.010 / -0.001
      - +0.028 / +0.028
    * - Comparator delay at the write's ramp, 0.9 / 1.2 V (ns)
      - 61.5 / 61.2
@@ -547,13 +561,13 @@ The bench also runs the program deck itself and compares.
      - 63.1 / 63.6
      - 58.2 / 60.3
    * - Loop crossover (MHz)
-     - 13.8
-     - 11.2
-     - 17.4
+     - 13.6
+     - 11.1
+     - 17.1
    * - C_cg (fF) and C_cg / C_T
-     - 400 and 0.985
-     - 453 and 0.989
-     - 352 and 0.980
+     - 400 and 0.974
+     - 453 and 0.979
+     - 352 and 0.968
    * - Injection current (nA)
      - 0.806
      - 0.594
@@ -561,27 +575,27 @@ The bench also runs the program deck itself and compares.
    * - Ramp, model / program bench (V/ms)
      - 2.011 / 2.011
      - 1.312 / 1.311
-     - 3.375 / 3.377
+     - 3.374 / 3.376
    * - Stop error, 0.9 V, model / transistors (mV)
-     - +0.173 / +0.146
-     - +0.108 / +0.069
-     - +0.233 / +0.170
+     - +0.173 / +0.129
+     - +0.108 / +0.084
+     - +0.233 / +0.192
    * - Stop error, 1.2 V, model / transistors (mV)
-     - +0.173 / +0.134
-     - +0.117 / +0.095
-     - +0.232 / +0.198
+     - +0.173 / +0.144
+     - +0.117 / +0.078
+     - +0.232 / +0.169
    * - Stop error at 5 V/ms, 0.9 / 1.2 V, model (mV)
-     - +0.377 / +0.377
-     - +0.414 / +0.421
-     - +0.321 / +0.320
+     - +0.378 / +0.377
+     - +0.414 / +0.422
+     - +0.322 / +0.321
    * - Comparator input noise, 0.9 / 1.2 V (uV rms)
      - 22.1 / 21.7
      - 23.3 / 22.0
      - 25.2 / 24.9
    * - V_cg noise of the closed loop (uV rms)
-     - 258
-     - 247
-     - 295
+     - 262
+     - 250
+     - 300
 
 The transistor values in this table come from the program deck that the
 model bench runs itself, and equal the program bench's own. The model is
@@ -591,16 +605,16 @@ S / (2 pi f_c), which the model adds as written charge while the bench's
 definition of the stop error leaves it out, because the bench refers the
 charge to V_cg as V_cg is during the ramp. At 5 V/ms the model
 predicts +0.38, +0.42 and +0.32 mV where the program_fast bench measured
-+0.32, +0.36 and +0.27 mV (worst of both writes at tt, ss_cold and ff_hot).
++0.31, +0.35 and +0.26 mV (worst of both writes at tt, ss_cold and ff_hot).
 
 Repeatability is sqrt(sigma_comp^2 + sigma_loop^2). Both terms are
 estimates from ``.noise``, because ngspice's devices make no noise in a
 transient, integrated from 100 Hz (about the time between two writes of a
 cell) to the comparator's whole band and to the loop's crossover. The loop
 term dominates. At tt its largest parts are the iprog source in the bias
-block (XMP4, 129 uV), the injection transistor itself (104 uV), the vsref
-divider's diode (XMN3, 80 uV) and each of the three fingers of the OTA's
-output-side folding sink (XMN2, 43 uV each). The names are the schematic's,
+block (XMP4, 131 uV), the injection transistor itself (105 uV), the vsref
+divider's diode (XMN3, 81 uV) and each of the three fingers of the OTA's
+output-side folding sink (XMN2, 44 uV each). The names are the schematic's,
 matched to the extracted devices by their nets. The fully-on g5v0d10v5 nFETs of the drain switch have negative
 thermal noise in the kit's model and are left out. The loop run keeps the
 stored charge of loop_ac, so cgbus sits at 1.07, 0.97 and 1.18 V at the
@@ -617,8 +631,8 @@ vcg_read and vread are references that must not follow vdd. At vcg_read =
 1.5 V and vread = 0.55 V both targets read in subthreshold at every corner.
 Each read current changes by about -1.5 to -2.2 % for each mV of vcg_read,
 which is the read sensitivity measured in the program bench. For example, a
-cell written to 1.2 V reads 4.9 nA at tt, and 10 mV of error on vcg_read
-moves that by about 18 %. A read takes the current of Mread (w 0.5, l 4) with
+cell written to 1.2 V reads 5.1 nA at tt, and 10 mV of error on vcg_read
+moves that by about 17 %. A read takes the current of Mread (w 0.5, l 4) with
 its source on vread and its drain held at 0 V by the reader.
 
 .. list-table::
@@ -633,32 +647,32 @@ its source on vread and its drain held at 0 V by the reader.
      - Bench
    * - Read current, 0.9 V / 1.2 V cell (nA)
      -
-     - 0.0107 / 4.87
-     - 0.0023 / 2.70
-     - 0.0520 / 8.52
+     - 0.0123 / 5.14
+     - 0.0026 / 2.85
+     - 0.0598 / 9.02
      - extracted core
      - program
    * - Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read)
      -
-     - -2.15 / -1.77
-     - -2.11 / -2.00
-     - -1.82 / -1.51
+     - -2.14 / -1.74
+     - -2.16 / -1.97
+     - -1.79 / -1.48
      - extracted core
      - program
    * - Charge added to cell 2 by the write of cell 5 (mV)
      -
      - 0.0001
      - 0.0000
-     - 0.0011
+     - 0.0012
      - extracted core
      - program
 
 The read curve comes from the read_curve bench, which writes cell 2 to
 0.9 V and cell 5 to 1.2 V without a ramp (their charge preset so that V_cg
 sits exactly at the target at injection bias), puts the macro to sleep and
-sweeps vcg_read from 1.30 to 1.55 V over 1 ms. At 1.5 V it reads 0.0107 and
-4.86 nA at tt, within 0.3 % of the program bench's reads
-(``make plots``, extracted core):
+sweeps vcg_read from 1.30 to 1.55 V over 1 ms. At 1.5 V it reads 0.0123 and
+5.13 nA at tt, within 0.3 % of the program bench's reads
+(``make plots`` at commit dcdcb68, extracted core):
 
 .. image:: figures/read_curve_tt.png
    :alt: read current of the 0.9 V and 1.2 V cells against vcg_read at tt
@@ -666,7 +680,7 @@ sweeps vcg_read from 1.30 to 1.55 V over 1 ms. At 1.5 V it reads 0.0107 and
 Area
 ----
 
-The drawn blocks, as ``signoff run`` measured them on commit bf1e99f. The
+The drawn blocks, as ``signoff run`` measured them on commit 3ec820d. The
 cells, switches, level shifter and compensation capacitor are not drawn in
 this release, so the macro's own area is not known yet.
 

@@ -440,6 +440,17 @@ the paused analysis is marked as failed, as it does after a second analysis.
 The model bench fails loudly when this happens, and no figure is taken from
 such a run.
 
+The erase model's first runs
+----------------------------
+The first model bench run with the erase at tt exited with an import error:
+``signoff sim`` run from a shell finds a python3 without scipy, so
+model/erase.py integrates with numpy alone (a 32-point Gauss-Legendre sum,
+checked against a 64-point one and, in the unit tests, against scipy's
+``solve_ivp``). At ss_cold, while the erase bench still ran as one
+transient, its "Timestep too small" came back to the model bench as "vtun
+never rises", because model/spice.py matched that message case by case and
+ngspice exits 0 after it. It now fails the run on the message itself.
+
 The erase model's gate capacitance
 ----------------------------------
 The erase model first took C_T at erase bias from an AC probe of the cell,
@@ -459,7 +470,8 @@ write. Its trace of vtarg showed the cause: the measurement read the target
 at the trip, where the comparator's switching kicks vtarg down by up to
 0.3 mV through its 1 kohm source for a few tens of ns, and that trip landed
 in the dip (1.19982 V). The target is now read 0.3 us before the trip, where
-V_cg is read, and the same run measures +0.147 mV. The program bench's trips
+V_cg is read, and the same run measures +0.147 mV (+0.149 mV at commit
+3ec820d). The program bench's trips
 had landed before the dip, so their targets read within 5 uV of the source.
 
 Mismatch samples that stopped at the trip

@@ -38,31 +38,32 @@ probe resistor in the cell, and its charge monitors (qmon0 to qmon7) are bench n
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit bf1e99f with an empty HOME, which ran
+Every figure below is from `.ci/run` on a clean clone of commit 3ec820d with an empty HOME, which ran
 `signoff run` on each configuration in signoff/. signoff/alyinject.toml, ota.toml, comparator.toml and
-bias.toml each ended SIGNOFF PASS, with nothing on the pending list, and all four planted faults were
+bias.toml each ended SIGNOFF PASS, with nothing on the pending list, and all five planted faults were
 caught. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and
 ff_hot (1.98 V, 85 C, low), with vneg = -2.5 V. The sigma rows run at tt only, the power-down row at ff_hot
-only, as the specification names them. Stretch rows are printed and gate nothing.
+only, as the specification names them. Stretch rows are printed and gate nothing. The erase rows are
+budgets of the design, held in signoff/alyinject.toml, not limits of the specification.
 
 The Source column says what was simulated. "Extracted core" means the whole circuit with the OTA, comparator
 and bias from their drawn layouts (capacitance only) and the cells, switches and level shifter from their
-schematics with estimated wire loads. "Extracted block" means that block's layout alone, in its own
-configuration. "Model" means the error model (model/) on block figures that the model bench simulated on
-the extracted core at the same corner.
+schematics with estimated wire loads, with the charge overlay on every cell. "Extracted block" means that
+block's layout alone, in its own configuration. "Model" means the error model (model/) on block figures
+that the model bench simulated on the extracted core at the same corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Stop error, worst of 0.9 V and 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.15 | 0.09 | 0.20 | extracted core | program |
-| Signed stop error, 0.9 V / 1.2 V write (mV) |  | +0.15 / +0.13 | +0.07 / +0.09 | +0.17 / +0.20 | extracted core | program |
-| Stop-error sigma, 1.2 V write, 20 mismatch samples (mV) | 1.2 | 0.62 |  |  | extracted core | program |
-| Stop error at 5 V/ms, worst of both writes (mV) | 3 (stretch) | 0.32 | 0.36 | 0.27 | extracted core | program_fast |
+| Stop error, worst of 0.9 V and 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.14 | 0.08 | 0.19 | extracted core | program |
+| Signed stop error, 0.9 V / 1.2 V write (mV) |  | +0.13 / +0.14 | +0.08 / +0.08 | +0.19 / +0.17 | extracted core | program |
+| Stop-error sigma, 1.2 V write, 20 mismatch samples (mV) | 1.2 | 0.60 |  |  | extracted core | program |
+| Stop error at 5 V/ms, worst of both writes (mV) | 3 (stretch) | 0.31 | 0.35 | 0.26 | extracted core | program_fast |
 | Ramp, program / program_fast (V/ms) |  | 2.01 / 5.00 | 1.31 / 4.98 | 3.38 / 5.00 | extracted core | program, program_fast |
-| Readback offset, drain parked (mV) |  | -19.1 | -16.5 | -23.4 | extracted core | program |
+| Readback offset, drain parked (mV) |  | -19.3 | -16.6 | -23.7 | extracted core | program |
 | Active current, both rails (uA) | 700 at tt | 247 | 170 | 372 | extracted core | program |
 | Writes ended by done / timeouts |  | 2 / 0 | 2 / 0 | 2 / 0 | extracted core | program |
-| Loop phase margin at -20 / 85 C (deg) | 55 | 67.5 / 68.8 | 67.1 / 68.3 | 67.5 / 67.9 | extracted core | loop_ac |
-| Loop crossover at -20 / 85 C (MHz) |  | 13.9 / 13.7 | 11.2 / 11.2 | 17.3 / 17.4 | extracted core | loop_ac |
+| Loop phase margin at -20 / 85 C (deg) | 55 | 67.3 / 68.9 | 66.3 / 68.4 | 67.6 / 68.1 | extracted core | loop_ac |
+| Loop crossover at -20 / 85 C (MHz) |  | 13.8 / 13.5 | 11.1 / 11.1 | 17.2 / 17.1 | extracted core | loop_ac |
 | OTA unity-gain bandwidth into 2 pF at -20 / 85 C (MHz) | 25 | 37.8 / 31.3 | 36.7 / 30.9 | 37.9 / 31.3 | extracted block | ota_ac |
 | Wake, power-down release to ready (us) | 2 | 0.93 | 0.48 | 1.12 | extracted core | wake |
 | Bias start-up to 95 %, in the macro (us) | 2 | 0.018 | 0.026 | 0.015 | extracted core | wake |
@@ -72,36 +73,52 @@ the extracted core at the same corner.
 | Model against transistors, worst of both targets (mV) | 0.5 | 0.04 | 0.04 | 0.06 | model, extracted core | model |
 | Predicted stop error, worst over 0.9 to 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.17 | 0.12 | 0.23 | model | model |
 | Predicted stop error at 5 V/ms, worst over 0.9 to 1.2 V (mV) |  | 0.38 | 0.42 | 0.32 | model | model |
-| Repeatability sigma, worst over 0.9 to 1.2 V (uV, an estimate from .noise) | 340 (stretch) | 259 | 248 | 296 | model | model |
-| Read current, 0.9 V / 1.2 V cell (nA) |  | 0.0107 / 4.87 | 0.0023 / 2.70 | 0.0520 / 8.52 | extracted core | program |
-| Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read) |  | -2.15 / -1.77 | -2.11 / -2.00 | -1.82 / -1.51 | extracted core | program |
-| Charge added to cell 2 by the write of cell 5 (mV) |  | 0.0001 | 0.0000 | 0.0011 | extracted core | program |
+| Repeatability sigma, worst over 0.9 to 1.2 V (uV, an estimate from .noise) | 340 (stretch) | 263 | 251 | 301 | model | model |
+| Erase time at vtun = 10 V, cell 5 from 1.2 V to 0.85 V (ms) | 1000 (budget) | 481 | 360 | 680 | extracted core | erase |
+| Level after 1 s at 10 V, cell 2 / cell 5 (mV) | 860 (budget) | 596 / 678 | 533 / 601 | 661 / 764 | extracted core | erase |
+| Erase time at 10 V from the model, and its difference from the bench (ms, %) |  | 479, -0.38 % | 359, -0.29 % | 677, -0.49 % | model | model |
+| Read current, 0.9 V / 1.2 V cell (nA) |  | 0.0123 / 5.14 | 0.0026 / 2.85 | 0.0598 / 9.02 | extracted core | program |
+| Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read) |  | -2.14 / -1.74 | -2.16 / -1.97 | -1.79 / -1.48 | extracted core | program |
+| Charge added to cell 2 by the write of cell 5 (mV) |  | 0.0001 | 0.0000 | 0.0012 | extracted core | program |
 
-The sequencer's rows, at one corner: its testbench ran 385 checks with no failure (sequencer_bench), the
-reset test saw no unknown output bit over 131826 clock edges (sequencer_reset), and the kit's stock
-OpenROAD flow on sky130hd routed it with no violation, a worst setup slack of 9.48 ns and a worst hold slack
-of 0.22 ns over the slow and fast corners with a 5 % derate and a 100 ns clock (sequencer_flow).
+Every erase figure rests on the tunnelling constants of the literature (Lenzlinger and Snow,
+Fowler-Nordheim Tunneling into Thermally Grown SiO2), applied to the kit's oxide thickness, and none has
+been checked against this oxide (doc/datasheet.rst, Erase).
+
+The sequencer's rows, at one corner: its testbench ran 613 checks with no failure (sequencer_bench), the
+reset test saw no unknown output bit over 132056 clock edges (sequencer_reset), and the kit's stock
+OpenROAD flow on sky130hd routed it with no violation, a worst setup slack of 9.51 ns and a worst hold
+slack of 0.22 ns over the slow and fast corners with a 5 % derate and a 100 ns clock (sequencer_flow).
 
 The model adds the comparator's trip-point offset, its delay and the stop path's delay at the write's ramp,
 and the loop's lag, each from a run of the blocks at the same corner (doc/datasheet.rst gives the
-parameters). It runs 0.02 to 0.06 mV above the transistors at every corner. The planted comparator fault
-moves its prediction to 31.7 mV while the agreement stays at 0.04 mV (`signoff sim` of the model bench at tt
-on a patched copy), which is why the model's own prediction has rows of its own.
+parameters). It runs 0.04 to 0.06 mV above the transistors at every corner. The planted comparator fault
+moves its prediction to 31.7 mV at tt in the CI's fault run. The model and the transistors move together
+under such a fault, which is why the model's own prediction has rows of its own. The model also
+integrates the tunnelling law for the erase time, from a short run of the loop and the cell at the same
+corner, and lands 0.3 to 0.5 % under the erase bench.
+
+The overlay was checked against the netlists it replaced before anything else changed: `signoff run` on the
+overlay alone gave the same figures as the run before it, within 0.021 mV of stop error, and both runs'
+program decks at ss_cold agree within 5 uV once reltol is tightened, so the difference is the simulator's
+step sequence (doc/design_notes.rst). Mtun then added about 5 fF to each floating gate at write bias
+(12 fF with vtun at 10 V): C_cg / C_T fell from 0.985 to 0.974 at tt, and the loop's margin moved by under
+1 degree.
 
 The OTA's bandwidth comes from the OTA alone, fed by a 7 uA bench sink (the low end of what the bias block
 gives) and loaded by 2 pF. Drawn against schematic, the OTA loses under 1 % of its bandwidth and the loop
 about 3 degrees of phase margin (`signoff sim ... --schematic` against the CI run; the OTA's schematic runs
-are from commit 722db99, whose OTA is unchanged, and the loop's from commit bb1e154, whose circuit and
-loop bench are those of bf1e99f):
+are from commit 722db99, whose OTA is unchanged, and the loop's from commit 129fec7, whose loop bench and
+circuit differ from the CI run's only in how the overlay holds the operating point):
 
 | Corner and temperature | OTA ugb, schematic / extracted (MHz) | Loop margin, schematic / extracted (deg) |
 |---|---|---|
-| tt, -20 C | 38.0 / 37.8 | 70.6 / 67.5 |
-| tt, 85 C | 31.4 / 31.3 | 71.6 / 68.8 |
-| ss_cold, -20 C | 36.9 / 36.7 | 70.0 / 67.1 |
-| ss_cold, 85 C | 31.0 / 30.9 | 71.1 / 68.3 |
-| ff_hot, -20 C | 38.0 / 37.9 | 70.7 / 67.5 |
-| ff_hot, 85 C | 31.4 / 31.3 | 70.9 / 67.9 |
+| tt, -20 C | 38.0 / 37.8 | 70.4 / 67.3 |
+| tt, 85 C | 31.4 / 31.3 | 71.8 / 68.9 |
+| ss_cold, -20 C | 36.9 / 36.7 | 69.1 / 66.3 |
+| ss_cold, 85 C | 31.0 / 30.9 | 71.2 / 68.4 |
+| ff_hot, -20 C | 38.0 / 37.9 | 70.8 / 67.6 |
+| ff_hot, 85 C | 31.4 / 31.3 | 71.1 / 68.1 |
 
 The drawn core, from left to right the OTA (1374 um2), the comparator (3573 um2) and the bias (1869 um2),
 as `signoff run` measured them:
@@ -116,26 +133,29 @@ as `signoff run` measured them:
 
 ![Read curve at tt](doc/figures/read_curve_tt.png)
 
-`.ci/run` took 22 min 35 s (1355 s) of wall time on 8 cores for that commit, with an empty HOME. The slowest single
-simulation is the program deck at ss_cold: run again under /usr/bin/time from the CI run's deck it took
-194 s of user and 4 s of system CPU, 3.3 of the 4 CPU-minutes budgeted. The model bench at ss_cold, which runs that deck beside
-its block runs, took 468 s of user and 8 s of system CPU in all (`signoff sim` under /usr/bin/time, on
-the CI clone), and 4 min 39 s of wall time on two processes.
+![Erase time against vtun](doc/figures/erase_time.png)
+
+`.ci/run` took 24 min 14 s (1454 s) of wall time on 8 cores for that commit, with an empty HOME. The slowest
+single simulation is the program deck at ss_cold: run again under /usr/bin/time from the CI run's deck it took
+159 s of user and 2 s of system CPU, 2.7 of the 4 CPU-minutes budgeted. The erase deck at ss_cold took 20 s, and the model bench
+at ss_cold, which runs the program and erase decks beside its block runs, took 416 s of user and 7 s of system CPU in
+all, and 4 min 11 s of wall time on two processes (`signoff sim` under /usr/bin/time, on the CI clone).
 
 `make plots` makes the program, loop-gain and read-curve plots from fresh tt runs on the extracted core, the
-model's stop error against target from the model bench at every corner, and the layout picture from the
-built GDS. `make crossings` runs each block's shortest bench at the crossed corners (slow and hot at the low
-supply, fast and hot at the low supply, fast and cold at the high supply, and slow and fast silicon against
+model's stop error and erase time against target and vtun from the model bench at every corner, and the
+layout picture from the built GDS. The plots committed here were made at commit dcdcb68. `make crossings`
+runs each block's shortest bench at the crossed corners (slow and hot at the low supply, fast and hot at the low supply, fast and cold at the high supply, and slow and fast silicon against
 the other resistor and capacitor corner). Its results are in doc/design_notes.rst.
 
-Four planted faults are [[fault]] entries, each a patch applied to a copy:
+Five planted faults are [[fault]] entries, each a patch applied to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| one_compensation_unit | cgbus compensation drawn as one 1.27 pF unit instead of four | loop_phase_margin (41 deg at ss_cold, -20 C) |
+| one_compensation_unit | cgbus compensation drawn as one 1.27 pF unit instead of four | loop_phase_margin (39.0 deg at ss_cold, -20 C) |
 | comparator_load_link | a load link of the comparator's first_p side drawn to the wrong strip, in the layout script and the schematic, so the comparator trips about 31 mV high | model_stop_error_typ (31.7 mV at tt) |
 | pair_rows_same_side | the comparator pair's second row wired to the wrong drain track | lvs, in signoff/comparator.toml |
 | at_target_window_short | at_target's 5-cycle window compared with < instead of <= | sequencer_bench (1 failure) |
+| erase_keeps_flags | the written flags cleared by rst_n only, so they survive an erase | sequencer_bench (52 failures) |
 
 ## Pins
 
