@@ -370,11 +370,18 @@ Minj's source and its well, across which the overlay's 10 mohm sense reads
 the channel current, and took its select inverter from the column. Before
 Mtun or anything else changed, ``signoff run signoff/alyinject.toml`` on the
 overlay (commit 01029a2) was compared with the same run on commit b065cbf.
-Every figure agreed to the printed digits or within reltol, except the
-1.2 V write's signed stop error, which moved by +0.011 mV at tt, -0.021 mV
-at ss_cold and -0.020 mV at ff_hot, and the same write at 5 V/ms at tt
-(+0.020 mV). The worst-of-both stop error moved by +0.0003, -0.0209 and
--0.0203 mV. The circuit is the same, and the move is the trip of the second
+The wake, power-down and 0.9 V write figures agreed within 0.003 mV, 0.1 us
+and 0.1 nA, and the loop's phase margin at -20 C to 0.001 degree. The 1.2 V
+write's signed stop error moved by +0.011 mV at tt, -0.021 mV at ss_cold and
+-0.020 mV at ff_hot, and the same write at 5 V/ms at tt by +0.020 mV. The
+worst-of-both stop error moved by +0.0003, -0.0209 and -0.0203 mV. The
+loop's phase margin at 85 C moved by -0.40 degree at ss_cold and -0.37
+degree at ff_hot, and not at tt. Our guess for that is the unselected
+cells' operating point, whose gates the 1e15 ohm retention path held
+loosely (next note); loop_ac now holds them at 1 Gohm. The model bench
+failed at ss_cold in the run of b065cbf and at tt in the run of 01029a2 (both
+below), so its figures compare at ff_hot only: agreement 0.0626 and
+0.0602 mV, predicted stop error 0.2326 and 0.2331 mV. The circuit is the same, and the move is the trip of the second
 write shifting by about 15 ns in time, so we take it for the simulator's
 step sequence, which an added node changes. The two runs' program decks at
 ss_cold, rerun by hand with reltol tightened from 1e-4 to 1e-5, gave +0.0848
