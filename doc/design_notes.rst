@@ -370,7 +370,7 @@ Minj's source and its well, across which the overlay's 10 mohm sense reads
 the channel current, and took its select inverter from the column. Before
 Mtun or anything else changed, ``signoff run signoff/alyinject.toml`` on the
 overlay (commit 01029a2) was compared with the same run on commit b065cbf.
-The wake, power-down and 0.9 V write figures agreed within 0.003 mV, 0.1 us
+The 0.9 V write, wake and power-down figures agreed within 0.003 mV, 1 ns
 and 0.1 nA, and the loop's phase margin at -20 C to 0.001 degree. The 1.2 V
 write's signed stop error moved by +0.011 mV at tt, -0.021 mV at ss_cold and
 -0.020 mV at ff_hot, and the same write at 5 V/ms at tt by +0.020 mV. The
