@@ -488,10 +488,11 @@ program bench at tt stopped with "Timestep too small": sample 11 at
 23.2 us and sample 8 at 76.9 us, each just as its comparator began to trip.
 Sample 8's deck, rerun by hand, stopped at the same instant, and ran to the
 end with the overlay's sense at 1 ohm (the retention path then also read
-the simulation time, see above). Written as a 10 mohm conductance, the
-sense turned every volt across it into 100 A of channel current, so the
-injection pulled on the floating gate with about 0.1 S against the gate's
-0.4 pF, and Newton's iterations at the trip failed to settle. The sense is
+the simulation time, see above). Our explanation, not shown by a run, is
+that a 10 mohm conductance turned every volt across the sense into 100 A of
+channel current, so the injection pulled on the floating gate with about
+0.1 S against the gate's 0.4 pF, and Newton's iterations at the trip failed
+to settle. The sense is
 now written in voltage form, V = rsense I, so its current is an unknown of
 its own and injection depends on it with a gain near 1e-3. It still takes
 all but 1e-4 of the channel current. Both samples then ran to the end

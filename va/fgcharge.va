@@ -25,8 +25,8 @@ module fgcharge(fg, cg, chan, src, drn, vtun, qmon);
 
     // Channel current, read by a branch across the cell's probe resistor. The
     // branch is written in voltage form, so that its current is an unknown of
-    // its own: as a 10 mohm conductance it gave injection a 0.1 S pull on the
-    // gate, and transients stopped at the comparator's trip.
+    // its own. As a 10 mohm conductance it gave injection a 0.1 S pull on the
+    // gate, and mismatch samples stopped at the comparator's trip.
     parameter real rsense = 0.01 from (0:inf);
 
     // Monitor of the net charge: V(qmon) = (Q_inj - Q_tun) / cmon
