@@ -439,10 +439,11 @@ In the ``signoff run`` of commit b065cbf made to compare with the overlay,
 the model bench failed at ss_cold: its own program run stopped at the first
 preset with "Too many iterations without convergence" where the deck pauses
 (3.35 us), and after that the sequencer's outputs stayed low, so the run
-found no write. The program bench's deck, in the same run, passed. The same
-message appeared in the overlay's run at ss_cold and ff_hot without harm,
-and three reruns of the failing deck cut at 2 us selected the cell normally.
-The cause is not shown. Our guess is the co-simulation losing its ports when
+found no write. The program bench's deck, in the same run, passed. A full
+rerun of the failing deck repeated it, and reruns cut at 2 us, before the
+pause, selected the cell normally. The same message appears without harm in
+other runs (at ss_cold and ff_hot in the overlay's run, at tt and ss_cold in
+the CI run of 3ec820d). The cause is not shown. Our guess is the co-simulation losing its ports when
 the paused analysis is marked as failed, as it does after a second analysis.
 The model bench fails loudly when this happens, and no figure is taken from
 such a run.
