@@ -414,7 +414,12 @@ it, two and then one of the 20 mismatch samples of the program bench stopped
 at the comparator's trip in CI (commits 129fec7 and cb0738d), and each of
 those three samples ran to the end without it. The cause is not shown. Our
 guess is that the model reads the simulation time in some transient
-evaluations as zero. The overlay no longer reads the time.
+evaluations as zero. The overlay no longer reads the time. A trial version
+that computed the retention conductance as 1/rleak ahead of its use ignored
+``alter rleak``, so the erase bench's presets at ss_cold left cgbus near
+0.54 V instead of moving it to the target. Our explanation is that the
+compiler evaluates such a term once for each instance; the division stays
+inline in the contribution.
 
 Erase bench timesteps
 ---------------------
