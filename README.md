@@ -108,8 +108,9 @@ step sequence (doc/design_notes.rst). Mtun then added about 5 fF to each floatin
 The OTA's bandwidth comes from the OTA alone, fed by a 7 uA bench sink (the low end of what the bias block
 gives) and loaded by 2 pF. Drawn against schematic, the OTA loses under 1 % of its bandwidth and the loop
 about 3 degrees of phase margin (`signoff sim ... --schematic` against the CI run; the OTA's schematic runs
-are from commit 722db99, whose OTA is unchanged, and the loop's from commit 129fec7, whose loop bench and
-circuit differ from the CI run's only in how the overlay holds the operating point):
+are from commit 722db99, whose OTA is unchanged, and the loop's from commit cb0738d, whose loop bench and
+circuit differ from the CI run's only in how the unselected cells' retention is held at 1 Gohm for the
+operating point):
 
 | Corner and temperature | OTA ugb, schematic / extracted (MHz) | Loop margin, schematic / extracted (deg) |
 |---|---|---|
