@@ -173,6 +173,7 @@ Five planted faults are [[fault]] entries, each a patch applied to a copy:
 | sel[7:0] | digital in | one-hot cell select |
 | inj_en | digital in | arms injection; low clears the stop latch |
 | stopped | digital out | stop latch state, held while inj_en is high. While inj_en is low it follows comp, with a pulse of about 5 ns at wake |
+| erase | digital in, sequencer | high for the whole erase; puts the macro to sleep and clears every written flag without the clock |
 
 The sequencer (rtl/sequencer.sv) drives pd, sel and inj_en from a 10 MHz clock and adds
 busy, done, at_target, timeout and refused. A written cell takes another write only with
