@@ -136,7 +136,9 @@ as `signoff run` measured them:
 
 ![Erase time against vtun](doc/figures/erase_time.png)
 
-`.ci/run` took 24 min 14 s (1454 s) of wall time on 8 cores for that commit, with an empty HOME. The slowest
+`.ci/run` took 24 min 14 s (1454 s) of wall time on 8 cores for that commit, with an empty HOME and other
+runs beside it, and 18 min 55 s (1135 s) alone for commit 8808d00, whose later changes are comments and
+documents only and whose figures were the same to every printed digit. The slowest
 single simulation is the program deck at ss_cold: run again under /usr/bin/time from the CI run's deck it took
 159 s of user and 2 s of system CPU, 2.7 of the 4 CPU-minutes budgeted. The erase deck at ss_cold took 20 s, and the model bench
 at ss_cold, which runs the program and erase decks beside its block runs, took 416 s of user and 7 s of system CPU in
