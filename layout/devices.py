@@ -15,6 +15,7 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
+    "hvi": (75, 20),
     "rpm": (86, 20),
     "li": (67, 20),
     "mcon": (67, 44),
@@ -111,7 +112,8 @@ class Terminal:
 def mosfet(layout, name, kind, w, l, nf=1):
     """One MOSFET of nf fingers of width w and length l, all in one cell.
 
-    kind is nfet, nfet_lvt or pfet (1.8 V devices). Sources are even strips,
+    kind is nfet, nfet_lvt or pfet (1.8 V devices), or nfet_g5v0d10v5 or
+    pfet_g5v0d10v5 (thick oxide, under hvi). Sources are even strips,
     joined by a met1 strap below the diffusion; drains are odd strips, joined
     by a met2 strap across the middle of the device; gates are joined by a
     poly bar above with a met1 strap. Place it turned or mirrored for
@@ -123,10 +125,19 @@ def mosfet(layout, name, kind, w, l, nf=1):
     width = nf * l + (nf + 1) * SD
     box(cell, "diff", 0, 0, width, w)
 
-    implant = "psdm" if kind == "pfet" else "nsdm"
+    thick = kind.endswith("g5v0d10v5")
+    p_type = kind.startswith("pfet")
+    implant = "psdm" if p_type else "nsdm"
     box(cell, implant, -0.125, -0.125, width + 0.125, w + 0.125)
-    if kind == "pfet":
-        box(cell, "nwell", -0.18, -0.18 - 0.5, width + 0.18, w + 0.18 + 0.5)
+    if p_type:
+        # Thick-oxide p diffusion needs 0.33 of n-well around it, and hvi over
+        # the whole well
+        side = 0.33 if thick else 0.18
+        well = box(cell, "nwell", -side, -0.18 - 0.5, width + side, w + 0.18 + 0.5)
+        if thick:
+            box(cell, "hvi", well.left, well.bottom, well.right, well.top)
+    elif thick:
+        box(cell, "hvi", -0.185, -0.185, width + 0.185, w + 0.185)
 
     # S/D strips
     sources, drains = [], []
