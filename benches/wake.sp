@@ -32,6 +32,7 @@ Vota_ibias ota_ibias ota_ibias_in 0
 Xota vsref srcbus cgbus ota_ibias_in pd vdd 0 ota
 Xcomp cgbus vtarg comp comp_ibias pd vdd 0 comparator
 Xstop inj_en comp stopped drive drive_b vdd 0 vneg level_shifter
+Xstop_wells vdd 0 vneg level_shifter_wells
 Xdut cgbus vcg_read srcbus vread vtun iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + low low sel2 low low low low low drive drive_b vdd 0 vneg column_drain
 Cstopped stopped 0 20f

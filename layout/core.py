@@ -6,7 +6,7 @@ import sys
 
 import klayout.db as db
 
-BLOCKS = ("ota", "comparator", "bias")
+BLOCKS = ("ota", "comparator", "bias", "level_shifter", "drain_switch", "fgcell")
 
 
 def build(name, folder):

@@ -15,9 +15,4 @@ XMsw drn gsw vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd
 * Park device, pFET so that drn reaches vss exactly
 XMpk drn gpk vss vss sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=5.16 ps=5.16
 
-* Isolated p-well (vneg) of the four nFETs in deep n-well (vdd): about
-* 10 x 6 um of p-well and 12 x 8 um of deep n-well as they would be drawn
-XDpw vneg vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=60 pj=32
-XDdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=96 perim=40
-
 .ends drain_switch

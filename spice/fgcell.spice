@@ -6,8 +6,6 @@ XCcg fg cg sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 * Injection device, its n-well on src
 XMinj drn fg chan src sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* n-well to substrate, an estimate for 4.4 x 3.8 um of well
-Cwell src vss 8f
 
 * Probe between Minj's source and its well, about 100 ohm: the benches' charge
 * overlay reads the channel current across it

@@ -29,9 +29,4 @@ XMpb drive_b en vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 p
 XMxa drive drive_b vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMxb drive_b drive vneg vneg sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* Isolated p-well (vneg) of the two nFETs in deep n-well (vdd): about 8 x 6 um
-* of p-well and 10 x 8 um of deep n-well as they would be drawn
-XDpw vneg vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=48 pj=28
-XDdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=36
-
 .ends level_shifter

@@ -10,3 +10,17 @@
 .subckt sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor well deep_nwell area=1 pj=1
 Djunction well deep_nwell sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={area} pj={pj}
 .ends sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor
+
+* Junctions of the stop path's deep n-wells, as drawn: the isolated p-well
+* (vneg) to the deep n-well (vdd), and the deep n-well to the substrate (vss).
+* Magic extracts neither, so they stand beside each instance of the level
+* shifter and the drain switch, one level up.
+.subckt level_shifter_wells vdd vss vneg
+XDpw vneg vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=48 pj=28
+XDdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=36
+.ends level_shifter_wells
+
+.subckt drain_switch_wells vdd vss vneg
+XDpw vneg vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=60 pj=32
+XDdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=96 perim=40
+.ends drain_switch_wells

@@ -5,6 +5,7 @@ Xbias pd ota_ibias comp_ibias srcbus vsref vdd 0 bias
 Xota ota_inp srcbus ota_out ota_ibias pd vdd 0 ota
 Xcomp cgbus vtarg comp comp_ibias pd vdd 0 comparator
 Xstop inj_en stop_in stopped drive drive_b vdd 0 vneg level_shifter
+Xstop_wells vdd 0 vneg level_shifter_wells
 
 * Supplies, and the sequencer's pins through 1 kohm: awake from 0.2 us, armed
 * at 2.2 us, so the latch is clear when injection starts

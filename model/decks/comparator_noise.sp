@@ -10,6 +10,7 @@ Vsrcbus srcbus_source 0 0.45
 Rsrcbus srcbus_source srcbus 1k
 Vcomp comp stop_in 0
 Xdrain drive drive_b drn vdd 0 vneg drain_switch
+Xdrain_wells vdd 0 vneg drain_switch_wells
 Cdrn drn 0 100f
 
 * pd held low here, for a DC operating point

@@ -14,6 +14,7 @@ Cfeedback srcbus 0 1
 
 Vcomp comp stop_in 0
 Xdrain drive drive_b drn vdd 0 vneg drain_switch
+Xdrain_wells vdd 0 vneg drain_switch_wells
 Cdrn drn 0 100f
 
 .control
