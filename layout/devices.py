@@ -15,6 +15,7 @@ LAYERS = {
     "nsdm": (93, 44),
     "psdm": (94, 20),
     "lvtn": (125, 44),
+    "dnwell": (64, 18),
     "hvi": (75, 20),
     "rpm": (86, 20),
     "li": (67, 20),
@@ -241,8 +242,11 @@ def res_pitch(w):
     return snap(w + RES_PITCH_GAP)
 
 
-def tap_ring(cell, x0, y0, x1, y1, kind, width=0.29):
+def tap_ring(cell, x0, y0, x1, y1, kind, width=0.29, well=True):
     """Tap ring whose outer edge is the box; p taps (substrate) or n taps in n-well.
+
+    well=False leaves out the n taps' n-well, for a ring inside a well drawn
+    apart, such as the ring of a deep n-well.
 
     The ring carries licons, li, mcons and a met1 ring of the same width.
     Returns the met1 ring's outer box.
@@ -262,7 +266,7 @@ def tap_ring(cell, x0, y0, x1, y1, kind, width=0.29):
         cell.shapes(layer(cell.layout(), name)).insert(region)
     implant_region = region.sized(int(round(0.125 / cell.layout().dbu)))
     cell.shapes(layer(cell.layout(), implant)).insert(implant_region)
-    if kind == "n":
+    if kind == "n" and well:
         cell.shapes(layer(cell.layout(), "nwell")).insert(
             db.DBox(x0 - 0.18, y0 - 0.18, x1 + 0.18, y1 + 0.18).to_itype(cell.layout().dbu))
     # The upright sides' cuts stop short of the others' at the corners
@@ -276,6 +280,33 @@ def tap_ring(cell, x0, y0, x1, y1, kind, width=0.29):
             contact_row(cell, "licon", sx0 + 0.06, sy0 + end, sx1 - 0.06, sy1 - end, LICON, LICON_PITCH)
             contact_row(cell, "mcon", sx0 + 0.06, sy0 + end, sx1 - 0.06, sy1 - end, MCON, MCON_PITCH)
     return db.DBox(x0, y0, x1, y1)
+
+
+def deep_nwell(cell, x0, y0, x1, y1, width=0.29):
+    """Deep n-well over the box, its n-well ring with n taps, and inside it an
+    isolated p-well with a ring of p taps, all under hvi.
+
+    The n-well reaches 0.4 um outside the deep n-well and 1.03 um inside. A
+    p-tap ring sits 0.13 inside the n-well's hole.
+    Returns the met1 outer boxes of the n-tap ring (n_ring) and the p-tap ring
+    (p_ring), the n-well's outer box (well) and the box inside the p-tap ring
+    (inside), all in um.
+    """
+    layout = cell.layout()
+    box(cell, "dnwell", x0, y0, x1, y1)
+    well = db.DBox(x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4)
+    hole = db.DBox(x0 + 1.03, y0 + 1.03, x1 - 1.03, y1 - 1.03)
+    ring = db.Region(well.to_itype(layout.dbu)) - db.Region(hole.to_itype(layout.dbu))
+    cell.shapes(layer(layout, "nwell")).insert(ring)
+    box(cell, "hvi", well.left, well.bottom, well.right, well.top)
+
+    # Thick-oxide n taps need 0.33 of n-well around them
+    n_ring = tap_ring(cell, well.left + 0.33, well.bottom + 0.33, well.right - 0.33, well.top - 0.33,
+                      "n", width, well=False)
+    p_ring = tap_ring(cell, hole.left + 0.13, hole.bottom + 0.13, hole.right - 0.13, hole.top - 0.13,
+                      "p", width)
+    inside = db.DBox(p_ring.left + width, p_ring.bottom + width, p_ring.right - width, p_ring.top - width)
+    return {"n_ring": n_ring, "p_ring": p_ring, "well": well, "inside": inside}
 
 
 def place(parent, child, x, y, rotation=0, mirror=False):
