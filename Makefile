@@ -28,8 +28,8 @@ build/va/fgcharge.osdi: va/fgcharge.va
 
 venv: $(VENV)/ready
 
-# Drawn core: build/layout/{ota,comparator,bias}.gds, never committed
-BLOCKS := ota comparator bias
+# Drawn leaves: build/layout/{block}.gds, never committed
+BLOCKS := ota comparator bias level_shifter drain_switch fgcell
 LAYOUT_GDS := $(BLOCKS:%=build/layout/%.gds)
 
 layout: $(LAYOUT_GDS)
@@ -89,9 +89,9 @@ plots: all layout-plot
 	done
 	$(PYTHON) -m measure.plots doc/figures
 
-# The drawn core, rendered from the built GDS
+# The drawn leaves, rendered from the built GDS
 layout-plot: layout
-	$(PYTHON) -m layout.render doc/figures/core_layout.png
+	$(PYTHON) -m layout.render doc/figures/leaves_layout.png
 
 # Each block's shortest bench at the crossed corners, outside CI
 crossings: all

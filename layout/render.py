@@ -1,4 +1,4 @@
-"""Draws the built blocks side by side into one PNG, in the kit's layer colours."""
+"""Draws the built leaves side by side into one PNG, in the kit's layer colours."""
 
 import os
 import sys
@@ -18,7 +18,7 @@ def main(argv):
     out = argv[0]
     combined = db.Layout()
     combined.dbu = 0.001
-    top = combined.create_cell("alyinject_core")
+    top = combined.create_cell("alyinject_leaves")
     x = 0.0
     for name in BLOCKS:
         path = f"build/layout/{name}.gds"
@@ -53,7 +53,10 @@ def main(argv):
         iterator.next()
     view.max_hier()
     view.zoom_fit()
-    view.save_image(out, 1600, 500)
+    outline = top.dbbox()
+    width = 1600
+    height = max(200, int(width * outline.height() / outline.width() * 1.1))
+    view.save_image(out, width, height)
     print(f"render: wrote {out}")
 
 
