@@ -159,11 +159,11 @@ def draw(layout):
 
     # Inputs from the left edge: drive on the first column, drive_b under the pFETs to the third
     drive_y = pmos["xmbp"]["g"].center().y
-    hwire(top, "met2", 0, column_x[0] + GATE_X, drive_y)
+    box(top, "met2", 0, drive_y - WIRE / 2, column_x[0] + GATE_X, drive_y + WIRE / 2)
     drive_b_y = snap(P_TOP - 2.9)
     drive_b_x = column_x[2] + GATE_X
     vwire(top, "met2", drive_b_x, pmos["xmgp"]["g"].center().y, drive_b_y)
-    hwire(top, "met2", 0, drive_b_x, drive_b_y)
+    box(top, "met2", 0, drive_b_y - WIRE / 2, drive_b_x, drive_b_y + WIRE / 2)
 
     # Supplies to the right edge
     vneg_y = n_bottom + 0.5
