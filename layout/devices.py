@@ -284,3 +284,40 @@ def place(parent, child, x, y, rotation=0, mirror=False):
     trans = db.DCplxTrans(1, rotation, mirror, snap(x), snap(y))
     parent.insert(db.DCellInstArray(child.cell_index(), trans))
     return trans
+
+
+# MIM capacitor layers and rules (um): capm on met3, its top plate reached by
+# via3 and met4
+MIM_LAYERS = {"capm": (89, 44), "via3": (70, 44), "met4": (71, 20)}
+MIM_M3_ENCLOSURE = 0.14   # capm.3
+MIM_VIA3_INSET = 0.14     # capm.4, capm enclosure of via3
+MIM_M4_INSET = 0.05       # met4 edge inside capm: 0.09 of met4 round the outer via3
+VIA3 = 0.2
+MIM_VIA3_PITCH = 1.0      # a sparse grid keeps the top plate's via3 area low (antenna)
+
+
+def mim_cap(layout, name, w, l):
+    """One cap_mim_m3_1: capm w by l from (0, 0), on a met3 bottom plate.
+
+    The met3 bottom plate encloses capm by 0.14 (capm.3); the top plate's
+    contacts are via3 on capm, inset 0.14 from its edge (capm.4), on a 1 um
+    grid, under a met4 sheet that stops 0.05 inside capm. Keep other met3
+    1.34 from capm (Magic's capm.11) and via2 0.1 from it, so contacts to the
+    bottom plate go where the parent widens the met3 beyond capm.
+    Returns the cell and terminals top (met4) and bottom (met3).
+    """
+    cell = layout.create_cell(name)
+
+    def shape(key, x0, y0, x1, y1):
+        dbox = db.DBox(snap(x0), snap(y0), snap(x1), snap(y1))
+        cell.shapes(layout.layer(*MIM_LAYERS[key])).insert(dbox)
+        return dbox
+
+    shape("capm", 0, 0, w, l)
+    bottom = box(cell, "met3", -MIM_M3_ENCLOSURE, -MIM_M3_ENCLOSURE, w + MIM_M3_ENCLOSURE, l + MIM_M3_ENCLOSURE)
+    top = shape("met4", MIM_M4_INSET, MIM_M4_INSET, w - MIM_M4_INSET, l - MIM_M4_INSET)
+    inset = MIM_VIA3_INSET + VIA3 / 2
+    for cx in cuts(inset - VIA3 / 2, w - inset + VIA3 / 2, VIA3, MIM_VIA3_PITCH):
+        for cy in cuts(inset - VIA3 / 2, l - inset + VIA3 / 2, VIA3, MIM_VIA3_PITCH):
+            shape("via3", cx - VIA3 / 2, cy - VIA3 / 2, cx + VIA3 / 2, cy + VIA3 / 2)
+    return cell, {"top": Terminal("met4", top), "bottom": Terminal("met3", bottom)}
