@@ -1,15 +1,4 @@
-"""Floating-gate cell: MIM control-gate capacitor over the switches and the
-injection and read pFETs, the tunnelling pFET at the top in a well that runs
-across the cell, the floating gate's one stack up to the MIM's top plate.
-
-Rows from the bottom: vss rail on a p-tap; the srcbus, vcg_read, cgbus and
-vdd buses; the 1.8 V switches and select inverter in one row (nFETs on the
-left, pFETs in the vdd well on the right); the sel (met1) and sel_b (met2)
-lines; the drn and vread buses; Minj and Mread, each in its own high-voltage
-well; the floating-gate join; Mtun in the vtun well with the vtun rail; the
-floating gate's met3 island. Buses are met1 from edge to edge, so cells abut
-at the pitch WIDTH; risers and jumpers are met2.
-"""
+"""Floating-gate cell: switches, Minj and Mread under the MIM, Mtun along the top edge."""
 
 import klayout.db as db
 
@@ -176,26 +165,26 @@ def draw(layout):
     top = layout.create_cell("fgcell")
     W, H = WIDTH, HEIGHT
 
-    # --- MIM: capm over most of the cell, its met3 plate reaching down to the cg via2s
+    # MIM: capm over most of the cell, its met3 plate reaching down to the cg via2s
     mim, mim_terms = mim_cap(layout, "fgcell_ccg", CAP_SIDE, CAP_SIDE)
     place(top, mim, CAPM[0], CAPM[1])
     plate = mim_terms["bottom"].box.moved(db.DVector(*CAPM))
     box(top, "met3", plate.left, PLATE_BOTTOM, plate.right, plate.top)
     plate_m4 = mim_terms["top"].box.moved(db.DVector(*CAPM))
 
-    # --- vss rail on a p-tap along the bottom edge
+    # vss rail on a p-tap along the bottom edge
     hwire(top, "met1", 0, W, sum(VSS_RAIL) / 2, VSS_RAIL[1] - VSS_RAIL[0])
     tap(top, "p", 0.135, 0.13, W - 0.135, 0.42)
     box(top, "psdm", 0, 0.005, W, 0.545)
 
-    # --- buses
+    # Buses
     for name, y in BUS_Y.items():
         hwire(top, "met1", 0, W, y)
     # vdd well tap under the vdd bus
     box(top, "nwell", *VDD_WELL)
     tap(top, "n", VDD_WELL[0] + 0.18, BUS_Y["vdd"] - 0.145, VDD_WELL[2] - 0.18, BUS_Y["vdd"] + 0.145)
 
-    # --- switch row
+    # Switch row
     dev = {}
     for name, kind, w, nf, x, flipped in SWITCHES:
         dev[name] = Placed(top, kind, w, 0.15, nf, x, ROW_Y, flipped=flipped, name=f"fgcell_{name}")
@@ -270,7 +259,7 @@ def draw(layout):
     vwire(top, "met2", SRC_RISER_X, SRC_JOIN_Y, sum(SRC_LINK_Y) / 2)
     via1(top, SRC_RISER_X, sum(SRC_LINK_Y) / 2, m1=(PAD, WIRE))
 
-    # --- high-voltage row: Minj in its well on src, Mread in its well on vread
+    # High-voltage row: Minj in its well on src, Mread in its well on vread
     minj = Placed(top, "pfet_g5v0d10v5", 2.0, 1.0, 1, MINJ_X, HV_Y, name="fgcell_XMinj")
     mread = Placed(top, "pfet_g5v0d10v5", 0.5, 4.0, 1, MREAD_X, HV_Y, name="fgcell_XMread")
     minj_tap_x = MINJ_X + minj.width + 0.27
@@ -310,7 +299,7 @@ def draw(layout):
     box(top, "met1", minj_tap.left, minj_tap.bottom, minj_tap.right, SRC_LINK_Y[1])
     src_link = box(top, "met1", minj_tap.left, SRC_LINK_Y[0], RPROBE_X + 0.15, SRC_LINK_Y[1])
 
-    # --- tunnelling row: Mtun mirrored, gate down, in the vtun well across the cell
+    # Tunnelling row: Mtun mirrored, gate down, in the vtun well across the cell
     hv_well(top, 0, VTUN_WELL_BOTTOM, W, MTUN_TOP + 0.68)
     mtun = Placed(top, "pfet_g5v0d10v5", 2.0, 2.0, 1, MTUN_X, MTUN_TOP, mirrored=True, name="fgcell_XMtun")
     vtun_strap = mtun.box("s")
@@ -321,7 +310,7 @@ def draw(layout):
     mtun_tap = tap(top, "n", mtun_tap_x, MTUN_TOP - 2.0, mtun_tap_x + SD, MTUN_TOP)
     box(top, "met1", mtun_tap.left, mtun_tap.bottom, mtun_tap.right, vtun_strap.bottom + 0.01)
 
-    # --- floating gate: the three gates joined on met1, one stack up to met4
+    # Floating gate: the three gates joined on met1, one stack up to met4
     minj_gate, mread_gate, mtun_gate = minj.box("g"), mread.box("g"), mtun.box("g")
     fg_left = minj_gate.left + 0.15
     fg_right = mread_gate.left + 0.4
@@ -339,7 +328,7 @@ def draw(layout):
     shape(top, "via3", FG_RISER_X - 0.1, via3_y - 0.1, FG_RISER_X + 0.1, via3_y + 0.1)
     shape(top, "met4", FG_RISER_X - 0.2, plate_m4.top - 0.3, FG_RISER_X + 0.2, island.top)
 
-    # --- ports and the overlay's nets
+    # Ports and the overlay's nets
     def port(metal, text, x0, y0, x1, y1):
         pin = db.DBox(x0, y0, x1, y1)
         box(top, metal, x0, y0, x1, y1)

@@ -11,16 +11,17 @@
 Djunction well deep_nwell sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area={area} pj={pj}
 .ends sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor
 
-* Junctions of the stop path's deep n-wells, as drawn: the isolated p-well
-* (vneg) to the deep n-well (vdd), and the deep n-well to the substrate (vss).
+* Junctions of the stop path's deep n-wells, with the drawn area (um2) and
+* perimeter (um): the isolated p-well (vneg), the hole of the n-well ring, to
+* the deep n-well (vdd), and the deep n-well to the substrate (vss).
 * Magic extracts neither, so they stand beside each instance of the level
 * shifter and the drain switch, one level up.
 .subckt level_shifter_wells vdd vss vneg
-XDpw vneg vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=48 pj=28
-XDdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=80 perim=36
+XDpw vneg vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=27.72 pj=21.32
+XDdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=53.92 perim=29.56
 .ends level_shifter_wells
 
 .subckt drain_switch_wells vdd vss vneg
-XDpw vneg vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=60 pj=32
-XDdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=96 perim=40
+XDpw vneg vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=20.44 pj=19.68
+XDdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=68.51 perim=33.2
 .ends drain_switch_wells
