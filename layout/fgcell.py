@@ -5,7 +5,12 @@ import klayout.db as db
 from layout.devices import LICON, LICON_PITCH, MCON, MCON_PITCH, box, cuts, label, mim_cap, mosfet, place, snap
 
 WIDTH = 15.5          # pitch: capm 14 + 2 x 0.14 of met3 + 1.22 to the next plate (capm.2b 1.2)
-HEIGHT = 16.9
+
+# srcbus is the loop's source node, whose capacitance sets the loop's second
+# pole. It runs narrow and alone, so everything above it is lifted by RISE
+# (um) to leave it 0.7 um of space on either side.
+RISE = 0.8
+HEIGHT = 16.9 + RISE
 
 WIRE = 0.3            # met1 buses
 STUB = 0.26           # met1 and met2 jumpers
@@ -15,13 +20,15 @@ SD = 0.29
 
 # Bus centres (met1, edge to edge)
 VSS_RAIL = (0.05, 0.5)
-BUS_Y = {"srcbus": 0.9, "vcg_read": 1.4, "cgbus": 1.9, "vdd": 2.4, "drn": 6.0, "vread": 6.5}
-SEL_Y = 5.08          # met1 line
-SEL_B_Y = 5.55        # met2 line
-SRC_JOIN_Y = 5.08     # met2, Msrc and Mgnd drains
+BUS_Y = {"srcbus": 0.5 + (RISE + 0.9) / 2, "vcg_read": 1.4 + RISE, "cgbus": 1.9 + RISE, "vdd": 2.4 + RISE,
+         "drn": 6.0 + RISE, "vread": 6.5 + RISE}
+BUS_WIDTH = {"srcbus": 0.14, "vcg_read": 0.2}
+SEL_Y = 5.08 + RISE   # met1 line
+SEL_B_Y = 5.55 + RISE  # met2 line
+SRC_JOIN_Y = 5.08 + RISE  # met2, Msrc and Mgnd drains
 
 # Switch row: diffusion bottom, nFETs and pFETs as (name, kind, w, nf, x, flipped)
-ROW_Y = 3.25
+ROW_Y = 3.25 + RISE
 SWITCHES = [
     ("XMsrc", "nfet", 1.0, 1, 3.015, False),
     ("XMgnd", "nfet", 0.42, 1, 4.345, True),
@@ -33,27 +40,27 @@ SWITCHES = [
     ("XMselp", "pfet", 1.0, 1, 13.63, False),
 ]
 SEL_X = 2.3           # sel riser from the bottom edge
-VDD_WELL = (9.47, 2.075, 14.54, ROW_Y + 1.0 + 0.68)
+VDD_WELL = (9.47, 2.075 + RISE, 14.54, ROW_Y + 1.0 + 0.68)
 
 # High-voltage row
-HV_Y = 7.63           # diffusion bottom of Minj and Mread
+HV_Y = 7.63 + RISE    # diffusion bottom of Minj and Mread
 HV_WELL_BOTTOM = HV_Y - 0.68
 MINJ_X = 1.33
 MREAD_X = 6.13
 RPROBE_X = 4.8        # li strip centre
-RPROBE_Y = 7.6        # body bottom
+RPROBE_Y = 7.6 + RISE  # body bottom
 RPROBE_L = 2.4
 RPROBE_W = 0.3
-SRC_LINK_Y = (10.05, 10.35)
+SRC_LINK_Y = (10.05 + RISE, 10.35 + RISE)
 SRC_RISER_X = 3.6
 
 # Floating gate
-FG_Y = 11.0           # met1 join
+FG_Y = 11.0 + RISE    # met1 join
 FG_RISER_X = 3.0
 ISLAND_Y = 15.95      # met3 bottom: 1.2 over the bottom plate, 1.34 over capm
 
 # Tunnelling row
-VTUN_WELL_BOTTOM = 12.35   # 2.0 over the HV wells below
+VTUN_WELL_BOTTOM = 12.35 + RISE   # 2.0 over the HV wells below
 MTUN_X = 4.5
 MTUN_TOP = VTUN_WELL_BOTTOM + 0.68 + 2.0   # diffusion top (the device is mirrored)
 
@@ -179,7 +186,7 @@ def draw(layout):
 
     # Buses
     for name, y in BUS_Y.items():
-        hwire(top, "met1", 0, W, y)
+        hwire(top, "met1", 0, W, y, BUS_WIDTH.get(name, WIRE))
     # vdd well tap under the vdd bus
     box(top, "nwell", *VDD_WELL)
     tap(top, "n", VDD_WELL[0] + 0.18, BUS_Y["vdd"] - 0.145, VDD_WELL[2] - 0.18, BUS_Y["vdd"] + 0.145)
