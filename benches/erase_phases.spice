@@ -20,9 +20,9 @@ alter ncharge5 vstore = -1.60
 * Each preset pins V(fg, cg) through 300 kohm for 1 us, so that V_cg sits at
 * the target itself at injection bias, and inj_en falls 10 ns later: the cell
 * then holds the charge of a write that stopped at target.
-.include erase_hold.spice
+.include retention_hold.spice
 tran 50n 18u
-.include erase_release.spice
+.include retention_release.spice
 stop when time > 3.8u
 resume
 let gate = v(xdut.xcolumn.xcell2.fg)
@@ -63,9 +63,9 @@ alter vsel2 pwl = [ 0 0 1 0 ]
 alter vsel5 pwl = [ 0 0 1 0 ]
 alter vinj_en pwl = [ 0 0 1 0 ]
 alter vvtun pwl = [ 0 0 10u 0 20u 10 1.00002 10 1.00003 0 ]
-.include erase_hold.spice
+.include retention_hold.spice
 tran 1m 1.00005
-.include erase_release.spice
+.include retention_release.spice
 resume
 wrdata erase_sleep.txt vtun qmon2 qmon5 vdd
 

@@ -15,9 +15,9 @@ alter vtarg pwl = [ 0 1.2 1 1.2 ]
 alter vpd pwl = [ 0 $high 1u $high 1.002u 0 403u 0 403.002u $high ]
 alter vsel5 pwl = [ 0 0 1u 0 1.002u $high 403u $high 403.002u 0 ]
 alter vinj_en pwl = [ 0 0 3.2u 0 3.202u $high 400u $high 400.002u 0 ]
-.include erase_hold.spice
+.include retention_hold.spice
 tran 50n 405u
-.include erase_release.spice
+.include retention_release.spice
 resume
 let cgbus = v(xdut.cgbus)
 let vtarg_now = v(vtarg)

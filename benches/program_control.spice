@@ -8,12 +8,18 @@ save v(xdut.cgbus) v(vtarg) v(stopped) v(inj_en) v(sel2) v(sel5) v(qmon2) v(qmon
 alter ncharge2 vstore = -1.30
 alter ncharge5 vstore = -1.60
 
+* The operating point takes every retention path at 1 Gohm, because at
+* 1e15 ohm the gates' rows of the matrix are near singular
+.include retention_hold.spice
+tran 50n 100u
+.include retention_release.spice
+
 * Each write is armed at 2.75 us and 54.75 us. 0.6 us later the bench presets
 * the cell's charge so that V_cg sits 40 mV below target at injection bias:
 * it reads the gate voltage that the loop holds, and lowers the retention
 * resistance for 1 us so that the stored charge moves to that value.
 stop when time > 3.35u
-tran 50n 100u
+resume
 let gate = v(xdut.xcolumn.xcell2.fg)
 let store = gate[length(gate) - 1] - (0.9 - 0.040)
 alter ncharge2 vstore = $&store

@@ -59,8 +59,11 @@ alter ncharge5 vstore = -1.60
 * holds the charge against it and leaves only I_inj x 300 kohm (0.24 mV at
 * 0.8 nA), with 0.02 mV more before the disarm. write_09_mv and write_12_mv
 * give V_cg at the disarm.
-stop when time > 3.8u
+.include retention_hold.spice
 tran 50n 1020u
+.include retention_release.spice
+stop when time > 3.8u
+resume
 let gate = v(xdut.xcolumn.xcell2.fg)
 let store = gate[length(gate) - 1] - 0.9
 alter ncharge2 vstore = $&store

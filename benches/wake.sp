@@ -40,7 +40,10 @@ Cstopped stopped 0 20f
 .control
 alter ncharge2 vstore = -1.7
 save v(vdd) v(pd) v(cgbus) v(comp) v(stopped) i(vota_ibias)
+.include retention_hold.spice
 tran 2n 8u
+.include retention_release.spice
+resume
 let bias_current = abs(i(vota_ibias))
 let cgbus = v(cgbus)
 let supply = v(vdd)
