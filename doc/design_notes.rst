@@ -504,3 +504,84 @@ its own and injection depends on it with a gain near 1e-3. It still takes
 all but 1e-4 of the channel current. Both samples then ran to the end
 (+0.894 and +0.485 mV for the 0.9 V write, against +0.882 mV for sample 8
 with the 1 ohm sense, whose 1 % share slows its ramp by 1 %).
+
+Well junctions of the drawn stop path
+-------------------------------------
+The level shifter's and drain switch's netlists carried the kit's p-well to
+deep n-well and deep n-well to substrate diodes. Magic does not extract
+these parasitic devices, so a drawn block that keeps them fails LVS: with
+the two diodes put back into the drawn drain switch's netlist,
+``signoff run signoff/drain_switch.toml --only lvs`` reported one pw2dn and
+one ps2dn in the schematic and none in the layout. Both pairs now stand one
+level up, beside each instance (subcircuits level_shifter_wells and
+drain_switch_wells in spice/well_junction.spice, placed in spice/alyinject.spice
+and in every bench that places the blocks), with the drawn area and
+perimeter: 27.72 um2 and 21.32 um of isolated p-well and 53.92 um2 and
+29.56 um of deep n-well in the level shifter, 20.44 um2 and 19.68 um and
+68.51 um2 and 33.2 um in the drain switch. The cell's estimated 8 fF of
+n-well capacitance went too, because Magic extracts a well's area
+capacitance and an ideal capacitor fails LVS.
+
+Junction sizes of the drawn leaves
+----------------------------------
+LVS compares W and L but not the junction areas and perimeters, so a netlist
+can match its layout and still simulate other junctions than it has. The
+extraction of the drawn drain switch showed pd = 4.58 um for its 2 um wide
+thick pFETs, where the netlist had 5.16 um, the figure for a 0.58 um strip;
+the netlist now has the drawn values. The cell's cgbus pFET is drawn as four
+1 um fingers to keep the switch row 1 um tall, so its netlist line gives
+cgbus three strips and cg two.
+
+DRC of the drawn stop path and cell
+-----------------------------------
+The first DRC run of the level shifter found 15 met1 spacings under 0.14 um
+in Magic's rules (met1.2) and 3 in KLayout's deck (m1.2), all same-net
+notches: the vdd pin's via pad sat 0.11 um from a source strap, and a gate
+riser narrower than its via pad left a 0.01 um step under the pFET gate
+strap. The pad now sits on the strap and every gate riser is as wide as its
+pad. The first DRC run of the cell found separate implant boxes of
+neighbouring switch devices 0.35 um apart (nsdm.1 and psdm.1 want 0.38 um),
+the trap the core met before, and one implant box now covers each half of
+the switch row. The drain switch was clean at its first run.
+
+The source node of the drawn cell
+---------------------------------
+The first whole run on the six drawn leaves (``signoff run
+signoff/alyinject.toml`` at commit 4349897) gave a loop phase margin of
+56.7 to 60.2 degrees, where the same run with the cell, level shifter and
+drain switch as schematics had given 68.7 to 71.6 degrees. The cell's
+extraction showed the cause: each cell carries its 15.5 um piece of srcbus
+on met1, 0.2 um from vcg_read and 0.25 um from the vss rail, and Magic put
+5.0 fF on it, so the eight cells added 40 fF to the loop's source node,
+whose pole sits near 3 times the crossover. srcbus now runs 0.14 um wide
+with 0.7 um of space on either side, which lifts every row above it by
+0.8 um (the cell grows from 262 to 274 um2). That leaves 3.6 fF a cell, and
+the margin at ss_cold and -20 C rose from 56.7 to 59.2 degrees (``signoff
+sim signoff/alyinject.toml loop_ac --corner ss_cold``). A trial bench that
+drives srcbus of the column alone at 1 MHz, cell 2 selected at write bias,
+then read 21 fF with schematic cells and 55 fF with the drawn ones, both
+with the column's 10 fF wire estimate, at tt. About 1.4 fF a cell is the wire's own
+capacitance to the substrate, so a wire on met1 under the control-gate
+plate can't give much less. The column's wire estimates (cgbus 150 fF,
+srcbus 10 fF, drn 100 fF) now count the buses that the drawn cells already
+carry, so every loop figure on six drawn leaves is about 2 degrees
+pessimistic until the column is drawn and its estimates go.
+
+Operating points at ss_cold on the drawn cell
+---------------------------------------------
+The same first run failed the program, wake and model benches at ss_cold:
+the operating point stopped with "singular matrix: check nodes qmon4 and
+ncharge5#flow(sense)", gmin and source stepping failed, and the transient
+operating point ended "timestep too small". The wake deck of that run,
+reduced to its operating point, failed the same way, and converged at
+once with every cell's retention path at 1 Gohm instead of 1e15 ohm. Each
+floating gate's only DC path is that retention path, so the gates' rows of
+the matrix are near singular. Why the drawn cell tipped it over at ss_cold
+alone was not shown; our guess is the extraction's other ordering of the
+matrix, since the drawn cell after the srcbus change above converged at
+ss_cold without the change below. The erase bench had met the same failure
+and already took its operating points at 1 Gohm. The program, wake and
+read-curve benches now do the same: the retention paths are 1 Gohm for the
+operating point and return to 1e15 ohm after the first nanosecond
+(benches/retention_hold.spice and retention_release.spice). No gate carries
+any other DC current, so the operating point itself does not change.
