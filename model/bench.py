@@ -72,20 +72,8 @@ def corner_value(name):
     return float(value)
 
 
-def coupling_device():
-    """The cell's coupling capacitor line, device and size, as spice/fgcell.spice draws it."""
-    for line in (ROOT / "spice" / "fgcell.spice").read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == "xccg":
-            return " ".join(words[3:])
-    raise SimulationError("spice/fgcell.spice has no XCcg line")
-
-
 def cell(setup):
     title, circuit, control = split_deck(inline(DECKS / "cell.sp", setup.cells))
-    if circuit.count("CCG_DEVICE") != 1:
-        raise SimulationError("model/decks/cell.sp must name CCG_DEVICE once, where the coupling capacitor goes")
-    circuit = circuit.replace("CCG_DEVICE", coupling_device())
     found = run(setup, "cell", title, circuit, control)
     return found["ccg_ff"] * 1e-15, found["gate_share"]
 

@@ -13,15 +13,23 @@ Vvtun vtun 0 0
 Vread vread 0 0.55
 Viout iout 0 0
 
-* The coupling capacitor as the cell draws it, alone
-XCcoupling coupling 0 CCG_DEVICE
-Vcoupling coupling 0 0 ac 1
+* The gate's AC ground for the coupling run, open in the first. It takes in
+* the drawn cell's wiring between the control gate and the gate, which adds
+* to the MIM itself.
+Vgate_probe xcell.fg gate_hold 0
+Cgate_hold gate_hold 0 1e-21
 
 .control
 * Injection needs a DC return at the operating point, as in loop_ac
 alter ncharge rleak = 1e6
 ac lin 1 10meg 10meg
-let gate_share = mag(v(xcell.fg))
-let ccg_ff = mag(i(vcoupling)) / (2 * pi * 10e6) * 1e15
+let share = mag(v(xcell.fg))
+set share = "$&share"
+
+* Coupling: the current into the gate held at AC ground
+alter cgate_hold = 1
+ac lin 1 10meg 10meg
+let gate_share = $share
+let ccg_ff = mag(i(vgate_probe)) / (2 * pi * 10e6) * 1e15
 print gate_share ccg_ff
 .endc
