@@ -585,3 +585,18 @@ read-curve benches now do the same: the retention paths are 1 Gohm for the
 operating point and return to 1e15 ohm after the first nanosecond
 (benches/retention_hold.spice and retention_release.spice). No gate carries
 any other DC current, so the operating point itself does not change.
+
+The model's coupling on the drawn cell
+--------------------------------------
+The model took C_cg from the MIM device of the cell's netlist, simulated
+alone. On the drawn cell that misses the wiring between the control gate
+and the floating gate, which the extraction puts at about 19 fF beside the
+MIM's 400 fF. The model bench of the first full run on six drawn leaves
+(commit 5d3cf0c) then predicted a ramp of 2.01 V/ms at tt where the program
+bench ramped at 1.92 V/ms, and an erase time 7.5 % under the erase bench's
+(6.6 % at ss_cold, 8.6 % at ff_hot), where it had been within 0.5 % on
+schematic cells. The model's cell run now measures the coupling on the cell
+itself, as the current into the floating gate held at AC ground, and reads
+415 fF at tt. The same bench at tt then predicts 1.94 V/ms and an erase
+time 2.0 % under the bench's (``signoff sim signoff/alyinject.toml model
+--corner tt``).
