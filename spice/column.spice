@@ -11,11 +11,14 @@ Xcell5 cgbus vcg_read srcbus drn vread vtun iout5 sel5 vdd vss fgcell
 Xcell6 cgbus vcg_read srcbus drn vread vtun iout6 sel6 vdd vss fgcell
 Xcell7 cgbus vcg_read srcbus drn vread vtun iout7 sel7 vdd vss fgcell
 
-* Loop compensation, 4 x 1.27 pF, puts the crossover near 10 MHz
+* Loop compensation, 5 x 1.27 pF, puts the crossover near 11 MHz. The fifth
+* unit keeps it well below the source-node pole, which the drawn cells' srcbus
+* lowers, down to slow silicon with the MIM capacitance low.
 XCcomp0 cgbus vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCcomp1 cgbus vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCcomp2 cgbus vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCcomp3 cgbus vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+XCcomp4 cgbus vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * Wire estimates along the column
 Cwire_cgbus cgbus vss 150f
