@@ -203,14 +203,13 @@ moved apart by hand.
 Crossed corners
 ---------------
 The locked corners pair slow silicon with cold and the low supply, and fast
-with hot and the high supply. Each block's shortest bench was also run at the
+with hot and the high supply. Each block's shortest bench is also run at the
 crossings that the specification's ranges allow, outside CI
-(``make crossings``, sweeps/crossings.toml). Nothing stopped working and no
-figure missed its row, either on the first cut's schematic or on the drawn
-core. The table gives the drawn core (OTA, comparator and bias extracted, the
-rest schematic). The phase margin is the lower of -20 C and 85 C, the
-comparator delay is the worst of both targets, and the stop error the worst
-of both writes.
+(``make crossings``, sweeps/crossings.toml). The table gives the six drawn
+leaves with five compensation units (commit e9c8fb2). The phase margin is the
+lower of -20 C and 85 C, the comparator delay is the worst of both targets,
+and the stop error the worst of both writes. Nothing stopped working, every
+run wrote both cells with done and no timeout, and no figure missed its row.
 
 .. list-table::
    :header-rows: 1
@@ -223,56 +222,74 @@ of both writes.
      - Power-down (nA)
      - Stop error (mV)
      - Ramp (V/ms)
+     - Level shifter / drain switch (ns)
+     - Gate share
    * - ss, 1.62 V, 85 C, R and C high
      - 30.9
-     - 67.1
+     - 63.6
      - 0.77
      - 85
-     - 4.8
-     - 0.13
-     - 1.72
+     - 3.6
+     - 0.15
+     - 1.66
+     - 1.17 / 1.05
+     - 0.961
    * - ff, 1.62 V, 85 C, R and C low
      - 29.9
-     - 67.9
+     - 65.3
      - 0.75
      - 85
-     - 103
-     - 0.21
-     - 3.22
+     - 102
+     - 0.20
+     - 3.05
+     - 0.82 / 0.89
+     - 0.950
    * - ff, 1.98 V, -20 C, R and C low
      - 37.9
-     - 67.5
-     - 1.08
+     - 65.0
+     - 1.05
      - 67
-     - 1.8
+     - 2.0
      - 0.14
-     - 2.47
+     - 2.34
+     - 0.47 / 0.81
+     - 0.951
    * - ss, 1.62 V, -20 C, R and C low
      - 36.7
-     - 62.5
-     - 0.30
+     - 57.9
+     - 0.37
      - 56
-     - 0.6
-     - 0.16
-     - 2.95
+     - 0.7
+     - 0.17
+     - 2.80
+     - 1.37 / 0.96
+     - 0.951
    * - ff, 1.98 V, 85 C, R and C high
      - 31.3
-     - 70.8
+     - 68.6
      - 1.12
      - 84
-     - 204
+     - 203
      - 0.13
-     - 1.43
+     - 1.37
+     - 0.47 / 0.88
+     - 0.960
 
-The closest case is the loop's phase margin at ss with low capacitors, 62.5
-degrees at -20 C. There the compensation capacitor is at its smallest and
-the crossover rises to 17.1 MHz. It stays 7 degrees above the 55 degree row,
-and every run wrote both cells with done and no timeout. The margins in the
-table come from ``sweeps/crossings.sh loop_ac`` after loop_ac was changed to
-hold the drain on vneg (below); with the drain parked they were 0.4 to 2.5
-degrees lower. On the first cut, when the
-OTA still ran on the bias block, its lowest bandwidth was 28.3 MHz at ff with
-high resistors, where the bias gives 9.2 uA to an OTA at 85 C.
+The closest case is the loop's phase margin at ss with low capacitors, 57.9
+degrees at -20 C, where the compensation capacitor is at its smallest and
+the crossover rises to 13.2 MHz. With four compensation units, the same
+crossings on the six drawn leaves (commit d4084bf) gave 53.0 degrees there,
+below the 55 degree row, at a crossover of 15.4 MHz: the drawn cells' srcbus
+lowers the source-node pole (see The source node of the drawn cell). The
+other crossings then gave 59.2 to 65.2 degrees. Lowering the column's 10 fF
+srcbus estimate to 5 fF and to nothing gave 54.3 and 55.6 degrees at that
+crossing, about 0.25 degrees a femtofarad, so no cut in C_s that the layout
+can make leaves room. A fifth unit of 1.27 pF brings the crossover down by
+about 15 % at every corner. The locked corners then measure 63.6 to 66.3 degrees
+(``signoff sim signoff/alyinject.toml loop_ac``), and the wake, which
+charges the larger cgbus, stays at or under 1.12 us. On the first cut, with
+the cells, level shifter and drain switch still schematics, the lowest
+crossing margin was 62.5 degrees, at the same corner.
 
 The loop bench's operating point had the stop latch set
 -------------------------------------------------------
@@ -596,7 +613,16 @@ MIM's 400 fF. The model bench of the first full run on six drawn leaves
 bench ramped at 1.92 V/ms, and an erase time 7.5 % under the erase bench's
 (6.6 % at ss_cold, 8.6 % at ff_hot), where it had been within 0.5 % on
 schematic cells. The model's cell run now measures the coupling on the cell
-itself, as the current into the floating gate held at AC ground, and reads
-415 fF at tt. The same bench at tt then predicts 1.94 V/ms and an erase
-time 2.0 % under the bench's (``signoff sim signoff/alyinject.toml model
---corner tt``).
+itself, as the current into the floating gate held at AC ground. A first
+version referred that current to cgbus and read 444 fF at ss_cold, less
+than the MIM alone (453 fF), and the erase time there 9.3 % under the
+bench's (CI run of commit a25c850). A trial deck showed why: with the gate
+held at AC ground the control gate hangs its whole C_cg on the select
+switch, and at ss_cold it follows cgbus's step only to 0.94 at 10 MHz (0.92
+on the schematic cell). Both the coupling and the share are now referred to
+the control gate itself, and the model reads 419, 471 and 370 fF at tt,
+ss_cold and ff_hot. Its erase time then lands 0.35, 0.27 and 0.45 % under
+the bench's, as it did on schematic cells (``signoff sim
+signoff/alyinject.toml model`` at each corner). In a write the switch sees
+only C_cg (1 - C_cg / C_T) and the wiring of cg, so the loop is not slowed
+by it.

@@ -20,16 +20,19 @@ Vgate_probe xcell.fg gate_hold 0
 Cgate_hold gate_hold 0 1e-21
 
 .control
-* Injection needs a DC return at the operating point, as in loop_ac
+* Injection needs a DC return at the operating point, as in loop_ac. Both
+* figures are taken against the control gate itself, because with the gate
+* held at AC ground the select switch drops several percent of cgbus's step
+* at ss_cold.
 alter ncharge rleak = 1e6
 ac lin 1 10meg 10meg
-let share = mag(v(xcell.fg))
+let share = mag(v(xcell.fg) / v(xcell.cg))
 set share = "$&share"
 
-* Coupling: the current into the gate held at AC ground
+* Coupling: the capacitive current into the gate held at AC ground
 alter cgate_hold = 1
 ac lin 1 10meg 10meg
 let gate_share = $share
-let ccg_ff = mag(i(vgate_probe)) / (2 * pi * 10e6) * 1e15
+let ccg_ff = imag(i(vgate_probe) / v(xcell.cg)) / (2 * pi * 10e6) * 1e15
 print gate_share ccg_ff
 .endc
