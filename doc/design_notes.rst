@@ -621,8 +621,9 @@ held at AC ground the control gate hangs its whole C_cg on the select
 switch, and at ss_cold it follows cgbus's step only to 0.94 at 10 MHz (0.92
 on the schematic cell). Both the coupling and the share are now referred to
 the control gate itself, and the model reads 419, 471 and 370 fF at tt,
-ss_cold and ff_hot. Its erase time then lands 0.35, 0.27 and 0.45 % under
-the bench's, as it did on schematic cells (``signoff sim
+ss_cold and ff_hot. Its ramp at tt is then 1.921 V/ms against the program
+bench's 1.921 V/ms, and its erase time lands 0.35, 0.27 and 0.45 % under the
+bench's, as it did on schematic cells (``signoff sim
 signoff/alyinject.toml model`` at each corner). In a write the switch sees
 only C_cg (1 - C_cg / C_T) and the wiring of cg, so the loop is not slowed
 by it.
