@@ -6,9 +6,10 @@ then sleeps. A write ramps the selected cell's control gate at about 2 V/ms,
 under feedback that holds its injection transistor's source still, and stops
 when the control gate reaches vtarg. An erase by Fowler-Nordheim tunnelling
 takes charge off all eight cells at once, so a column can be written again.
-In this release the OTA, comparator and bias are drawn, and every
-whole-circuit figure below comes from their extracted layouts together with
-the schematics of the cells, switches and level shifter. The floating gates'
+In this release all six leaf blocks are drawn (the OTA, comparator, bias,
+level shifter, drain switch and floating-gate cell), and every whole-circuit
+figure below comes from their extracted layouts, joined by the column and the
+top, which are still schematic levels with estimated bus loads. The floating gates'
 charge is a bench overlay (va/fgcharge.va) on the cells' labelled nets, so
 the netlists hold the kit's devices only. A Python model (model/) predicts
 the stop error over the whole target range and the erase time from the
@@ -230,7 +231,7 @@ sleep from bench sources, steps vtun to 10 V through 1 kohm for 1 s and reads
 both cells again. The level lost is the change of the readback, and the
 erase time follows cell 5's net-charge monitor, scaled by that loss. The
 figures below are from the same CI run as the performance table, on the
-extracted core.
+extracted leaves.
 
 .. list-table::
    :header-rows: 1
@@ -242,42 +243,42 @@ extracted core.
      - ff_hot
    * - Erase time at 10 V, cell 5 from 1.2 V to 0.85 V (ms)
      - 1000
-     - 481
-     - 360
-     - 680
+     - 519
+     - 387
+     - 736
    * - Level after 1 s at 10 V, cell 2 / cell 5 (mV)
      - 860
-     - 596 / 678
-     - 533 / 601
-     - 661 / 764
+     - 608 / 696
+     - 546 / 618
+     - 672 / 782
    * - Level lost, cell 2 / cell 5 (mV)
      -
-     - 304 / 522
-     - 367 / 599
-     - 239 / 436
+     - 292 / 504
+     - 354 / 582
+     - 228 / 418
    * - Erase time at 10 V from the model (ms), and its difference from the bench
      -
-     - 479, -0.38 %
-     - 359, -0.29 %
-     - 677, -0.49 %
+     - 517, -0.35 %
+     - 386, -0.27 %
+     - 733, -0.45 %
    * - Floating gate of a 1.2 V cell asleep at vtun = 10 V, model's block run (V)
      -
-     - -0.080
-     - -0.208
-     - +0.066
+     - -0.068
+     - -0.196
+     - +0.077
    * - Field across Mtun's oxide at the start, model's block run (MV/cm)
      -
-     - 8.58
-     - 8.69
+     - 8.57
+     - 8.68
      - 8.45
    * - C_T at erase bias, model's block run (fF)
      -
-     - 418
-     - 470
-     - 369
+     - 444
+     - 496
+     - 395
 
 The budgets are the design's own, not the specification's. A cell written
-high falls further than one written low (522 mV against 304 mV at tt), so an erase
+high falls further than one written low (504 mV against 292 mV at tt), so an erase
 also brings the cells closer together. The model (model/erase.py)
 integrates dQ/dt = I_tun(V_tun - V_fg(Q)) with V_fg(Q) = V_fg0 + Q / C_T from
 a short run of the loop and the cell at the same corner, which presets a
@@ -291,25 +292,27 @@ against vtun:
 A write after an erase starts far below its target. ``make erase-write``
 writes cell 5 to 1.2 V, erases the column for 1 s at 10 V, and writes cell 5
 to 1.2 V again with the loop armed from bench sources and the stop latch
-ending the write: at tt the write started at 680 mV, took 259 us at
-2.01 V/ms, and stopped 0.15 mV above the target, as the program bench's
-1.2 V write does (``make erase-write`` at commit 3ec820d, extracted core).
+ending the write: at tt the write started at 698 mV, took 262 us at
+1.92 V/ms, and stopped 0.15 mV above the target, as the program bench's
+1.2 V write does (``make erase-write`` at commit b5496e1, extracted leaves).
 
 Performance
 -----------
 
-From ``.ci/run`` on a clean clone of commit 3ec820d with an empty HOME, which
+From ``.ci/run`` on a clean clone of commit b5496e1 with an empty HOME, which
 ran ``signoff run`` on each configuration. Each of signoff/alyinject.toml,
-ota.toml, comparator.toml and bias.toml ended SIGNOFF PASS, with nothing on
-the pending list. The erase rows are budgets of the design, not limits of
-the specification. Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
-resistors and capacitors high), ff_hot (1.98 V, 85 C, low), vneg = -2.5 V.
-"Extracted core" is the whole circuit with the OTA, comparator and bias from
-their layouts (capacitance only) and the rest from its schematic. A block
-named as extracted was simulated alone from its layout. "Model" is the error
-model on block figures that the model bench simulated at that corner. The
-OTA's own bench feeds it a 7 uA bias, the low end of what the bias block
-gives. Stretch rows are printed and gate nothing.
+ota.toml, comparator.toml, bias.toml, level_shifter.toml, drain_switch.toml
+and fgcell.toml ended SIGNOFF PASS, with nothing on the pending list. The
+erase rows and the rows of the level shifter, drain switch and cell are
+budgets of the design, not limits of the specification. Corners: tt (1.8 V,
+27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ff_hot
+(1.98 V, 85 C, low), vneg = -2.5 V. "Extracted leaves" is the whole circuit
+with all six leaves from their layouts (capacitance only), joined by the
+column and the top, which are still schematic levels with the column's
+estimated bus loads. A block named as extracted was simulated alone from its
+layout. "Model" is the error model on block figures that the model bench
+simulated at that corner. The OTA's own bench feeds it a 7 uA bias, the low
+end of what the bias block gives. Stretch rows are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -324,153 +327,174 @@ gives. Stretch rows are printed and gate nothing.
    * - Stop error, worst of 0.9 V and 1.2 V (mV)
      - 1.5 at tt, 3 at every corner
      - 0.14
-     - 0.08
+     - 0.10
      - 0.19
-     - extracted core
+     - extracted leaves
      - program
    * - Signed stop error, 0.9 V / 1.2 V write (mV)
      -
-     - +0.13 / +0.14
-     - +0.08 / +0.08
-     - +0.19 / +0.17
-     - extracted core
+     - +0.14 / +0.14
+     - +0.09 / +0.10
+     - +0.19 / +0.19
+     - extracted leaves
      - program
    * - Stop-error sigma, 1.2 V write, 20 mismatch samples (mV)
      - 1.2
      - 0.60
      -
      -
-     - extracted core
+     - extracted leaves
      - program
    * - Stop error at 5 V/ms, worst of both writes (mV)
      - 3 (stretch)
-     - 0.31
-     - 0.35
-     - 0.26
-     - extracted core
+     - 0.33
+     - 0.37
+     - 0.28
+     - extracted leaves
      - program_fast
    * - Ramp, program / program_fast (V/ms)
      -
-     - 2.01 / 5.00
-     - 1.31 / 4.98
-     - 3.38 / 5.00
-     - extracted core
+     - 1.92 / 5.00
+     - 1.26 / 4.99
+     - 3.20 / 5.00
+     - extracted leaves
      - program, program_fast
    * - Readback offset, drain parked (mV)
      -
-     - -19.3
-     - -16.6
-     - -23.7
-     - extracted core
+     - -20.5
+     - -17.7
+     - -25.1
+     - extracted leaves
      - program
    * - Active current, both rails (uA)
      - 700 at tt
      - 247
      - 170
      - 372
-     - extracted core
+     - extracted leaves
      - program
    * - Writes ended by done / timeouts
      -
      - 2 / 0
      - 2 / 0
      - 2 / 0
-     - extracted core
+     - extracted leaves
      - program
    * - Loop phase margin at -20 / 85 C (deg)
      - 55
-     - 67.3 / 68.9
-     - 66.3 / 68.4
-     - 67.6 / 68.1
-     - extracted core
+     - 64.7 / 66.3
+     - 63.6 / 66.0
+     - 65.0 / 65.4
+     - extracted leaves
      - loop_ac
    * - Loop crossover at -20 / 85 C (MHz)
      -
-     - 13.8 / 13.5
-     - 11.1 / 11.1
-     - 17.2 / 17.1
-     - extracted core
+     - 10.8 / 10.7
+     - 8.7 / 8.8
+     - 13.5 / 13.5
+     - extracted leaves
      - loop_ac
    * - OTA unity-gain bandwidth into 2 pF at -20 / 85 C (MHz)
      - 25
      - 37.8 / 31.3
      - 36.7 / 30.9
      - 37.9 / 31.3
-     - extracted OTA
+     - extracted block
      - ota_ac
    * - Wake, power-down release to ready (us)
      - 2
-     - 0.93
-     - 0.48
-     - 1.12
-     - extracted core
+     - 0.92
+     - 0.56
+     - 1.11
+     - extracted leaves
      - wake
    * - Bias start-up to 95 %, in the macro (us)
      - 2
      - 0.018
      - 0.026
      - 0.015
-     - extracted core
+     - extracted leaves
      - wake
    * - Bias start-up to 95 %, bias alone (us)
      - 2
      - 0.023
      - 0.033
      - 0.018
-     - extracted bias
+     - extracted block
      - bias_start
    * - Comparator trip-point sigma at 1.2 V, 20 mismatch samples (mV)
      - 1.2
      - 0.79
      -
      -
-     - extracted comparator
+     - extracted block
      - comparator_tran
    * - Power-down current, both rails (nA)
      - 500 at ff_hot
      -
      -
      - 203
-     - extracted core
+     - extracted leaves
      - powerdown
+   * - Level shifter, comp to drive_b at -20 / 85 C (ns)
+     - 10 (budget)
+     - 0.75 / 0.71
+     - 1.29 / 1.11
+     - 0.45 / 0.45
+     - extracted block
+     - level_shifter_tran
+   * - Drain switch, drive_b to drn parked at -20 / 85 C (ns)
+     - 20 (budget)
+     - 0.62 / 0.67
+     - 0.67 / 0.73
+     - 0.58 / 0.62
+     - extracted block
+     - drain_switch_tran
+   * - Cell's gate share C_cg / C_T at write bias
+     - 0.9 (budget)
+     - 0.956
+     - 0.961
+     - 0.950
+     - extracted block
+     - fgcell_ac
    * - Model against transistors, worst of both targets (mV)
      - 0.5
-     - 0.04
-     - 0.04
-     - 0.06
-     - model and extracted core
+     - 0.03
+     - 0.03
+     - 0.05
+     - model, extracted leaves
      - model
    * - Predicted stop error, worst over 0.9 to 1.2 V (mV)
      - 1.5 at tt, 3 at every corner
-     - 0.17
+     - 0.18
      - 0.12
-     - 0.23
+     - 0.24
      - model
      - model
    * - Repeatability sigma, worst over 0.9 to 1.2 V (uV, an estimate)
      - 340 (stretch)
-     - 263
-     - 251
-     - 301
+     - 246
+     - 231
+     - 282
      - model
      - model
-   * - Erase time at 10 V, cell 5 from 1.2 V to 0.85 V (ms)
+   * - Erase time at vtun = 10 V, cell 5 from 1.2 V to 0.85 V (ms)
      - 1000 (budget)
-     - 481
-     - 360
-     - 680
-     - extracted core
+     - 519
+     - 387
+     - 736
+     - extracted leaves
      - erase
    * - Level after 1 s at 10 V, cell 2 / cell 5 (mV)
      - 860 (budget)
-     - 596 / 678
-     - 533 / 601
-     - 661 / 764
-     - extracted core
+     - 608 / 696
+     - 546 / 618
+     - 672 / 782
+     - extracted leaves
      - erase
 
 The programming loop, broken at the OTA output with the drain on vneg
-(loop_ac at tt and 27 C, extracted core, from ``make plots``):
+(loop_ac at tt and 27 C, extracted leaves, from ``make plots``):
 
 .. image:: figures/loop_gain_tt.png
    :alt: loop gain and phase of the programming loop at tt
@@ -541,80 +565,83 @@ The bench also runs the program deck itself and compares.
      - ss_cold
      - ff_hot
    * - Comparator trip point less target, 0.9 / 1.2 V (mV)
-     - +0.022 / +0.022
-     - -0.010 / -0.001
-     - +0.028 / +0.028
+     - +0.023 / +0.023
+     - -0.009 / +0.001
+     - +0.029 / +0.029
    * - Comparator delay at the write's ramp, 0.9 / 1.2 V (ns)
-     - 61.5 / 61.2
-     - 73.4 / 72.6
-     - 49.6 / 49.4
+     - 62.8 / 62.5
+     - 75.8 / 74.7
+     - 50.7 / 50.5
    * - Comparator delay at 5 V/ms, 0.9 / 1.2 V (ns)
-     - 57.5 / 57.3
-     - 67.9 / 67.5
-     - 47.6 / 47.4
+     - 58.3 / 58.1
+     - 69.3 / 68.7
+     - 48.4 / 48.2
    * - Stop path, as charge after comp rises (ns)
-     - 2.1
-     - 2.7
-     - 1.8
+     - 3.3
+     - 4.3
+     - 3.0
    * - OTA gain, cgbus at 0.9 / 1.2 V (dB)
      - 61.4 / 62.7
      - 63.1 / 63.6
      - 58.2 / 60.3
    * - Loop crossover (MHz)
-     - 13.6
-     - 11.1
-     - 17.1
-   * - C_cg (fF) and C_cg / C_T
-     - 400 and 0.974
-     - 453 and 0.979
-     - 352 and 0.968
+     - 10.8
+     - 8.7
+     - 13.5
+   * - C_cg (fF) and C_cg / C_T, on the drawn cell
+     - 419 and 0.959
+     - 471 and 0.966
+     - 370 and 0.951
    * - Injection current (nA)
      - 0.806
      - 0.594
-     - 1.188
+     - 1.187
    * - Ramp, model / program bench (V/ms)
-     - 2.011 / 2.011
-     - 1.312 / 1.311
-     - 3.374 / 3.376
+     - 1.921 / 1.921
+     - 1.260 / 1.259
+     - 3.202 / 3.205
    * - Stop error, 0.9 V, model / transistors (mV)
-     - +0.173 / +0.129
-     - +0.108 / +0.084
-     - +0.233 / +0.192
+     - +0.178 / +0.145
+     - +0.115 / +0.089
+     - +0.239 / +0.192
    * - Stop error, 1.2 V, model / transistors (mV)
-     - +0.173 / +0.144
-     - +0.117 / +0.078
-     - +0.232 / +0.169
+     - +0.178 / +0.145
+     - +0.123 / +0.098
+     - +0.238 / +0.191
    * - Stop error at 5 V/ms, 0.9 / 1.2 V, model (mV)
-     - +0.378 / +0.377
-     - +0.414 / +0.422
-     - +0.322 / +0.321
+     - +0.405 / +0.404
+     - +0.451 / +0.457
+     - +0.345 / +0.344
    * - Comparator input noise, 0.9 / 1.2 V (uV rms)
-     - 22.1 / 21.7
-     - 23.3 / 22.0
-     - 25.2 / 24.9
+     - 21.8 / 21.4
+     - 22.7 / 21.5
+     - 24.9 / 24.6
    * - V_cg noise of the closed loop (uV rms)
-     - 262
-     - 250
-     - 300
+     - 245
+     - 230
+     - 281
 
 The transistor values in this table come from the program deck that the
 model bench runs itself, and equal the program bench's own. The model is
-high by 0.02 to 0.06 mV at every corner, well within the 0.5 mV of the
-specification. Between 0.019 and 0.031 mV of it is the loop's lag
+high by 0.03 to 0.05 mV at every corner, well within the 0.5 mV of the
+specification. Between 0.023 and 0.038 mV of it is the loop's lag
 S / (2 pi f_c), which the model adds as written charge while the bench's
 definition of the stop error leaves it out, because the bench refers the
 charge to V_cg as V_cg is during the ramp. At 5 V/ms the model
-predicts +0.38, +0.42 and +0.32 mV where the program_fast bench measured
-+0.31, +0.35 and +0.26 mV (worst of both writes at tt, ss_cold and ff_hot).
+predicts +0.40, +0.46 and +0.34 mV where the program_fast bench measured
++0.33, +0.37 and +0.28 mV (worst of both writes at tt, ss_cold and ff_hot).
+C_cg is measured on the cell itself, against its control gate, so it holds
+the drawn wiring between the control gate and the floating gate beside the
+MIM (400, 453 and 352 fF alone at the three corners).
 
 Repeatability is sqrt(sigma_comp^2 + sigma_loop^2). Both terms are
 estimates from ``.noise``, because ngspice's devices make no noise in a
 transient, integrated from 100 Hz (about the time between two writes of a
 cell) to the comparator's whole band and to the loop's crossover. The loop
 term dominates. At tt its largest parts are the iprog source in the bias
-block (XMP4, 131 uV), the injection transistor itself (105 uV), the vsref
-divider's diode (XMN3, 81 uV) and each of the three fingers of the OTA's
-output-side folding sink (XMN2, 44 uV each). The names are the schematic's,
+block (XMP4, 120 uV), the injection transistor itself (97 uV), the vsref
+divider's diode (XMN3, 75 uV) and each of the three fingers of the OTA's
+output-side folding sink (XMN2, 43 uV each). The names are the schematic's,
 matched to the extracted devices by their nets. The fully-on g5v0d10v5 nFETs of the drain switch have negative
 thermal noise in the kit's model and are left out. The loop run keeps the
 stored charge of loop_ac, so cgbus sits at 1.07, 0.97 and 1.18 V at the
@@ -631,7 +658,7 @@ vcg_read and vread are references that must not follow vdd. At vcg_read =
 1.5 V and vread = 0.55 V both targets read in subthreshold at every corner.
 Each read current changes by about -1.5 to -2.2 % for each mV of vcg_read,
 which is the read sensitivity measured in the program bench. For example, a
-cell written to 1.2 V reads 5.1 nA at tt, and 10 mV of error on vcg_read
+cell written to 1.2 V reads 5.5 nA at tt, and 10 mV of error on vcg_read
 moves that by about 17 %. A read takes the current of Mread (w 0.5, l 4) with
 its source on vread and its drain held at 0 V by the reader.
 
@@ -647,32 +674,32 @@ its source on vread and its drain held at 0 V by the reader.
      - Bench
    * - Read current, 0.9 V / 1.2 V cell (nA)
      -
-     - 0.0123 / 5.14
-     - 0.0026 / 2.85
-     - 0.0598 / 9.02
-     - extracted core
+     - 0.0149 / 5.52
+     - 0.0031 / 3.07
+     - 0.0711 / 9.64
+     - extracted leaves
      - program
    * - Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read)
      -
-     - -2.14 / -1.74
-     - -2.16 / -1.97
-     - -1.79 / -1.48
-     - extracted core
+     - -2.11 / -1.70
+     - -2.21 / -1.93
+     - -1.75 / -1.44
+     - extracted leaves
      - program
    * - Charge added to cell 2 by the write of cell 5 (mV)
      -
-     - 0.0001
      - 0.0000
-     - 0.0012
-     - extracted core
+     - 0.0000
+     - 0.0002
+     - extracted leaves
      - program
 
 The read curve comes from the read_curve bench, which writes cell 2 to
 0.9 V and cell 5 to 1.2 V without a ramp (their charge preset so that V_cg
 sits exactly at the target at injection bias), puts the macro to sleep and
-sweeps vcg_read from 1.30 to 1.55 V over 1 ms. At 1.5 V it reads 0.0123 and
-5.13 nA at tt, within 0.3 % of the program bench's reads
-(``make plots`` at commit dcdcb68, extracted core):
+sweeps vcg_read from 1.30 to 1.55 V over 1 ms. At 1.5 V it reads 0.0151 and
+5.50 nA at tt, within 1.4 % and 0.3 % of the program bench's reads
+(``make plots`` at commit e9c8fb2, extracted leaves):
 
 .. image:: figures/read_curve_tt.png
    :alt: read current of the 0.9 V and 1.2 V cells against vcg_read at tt
@@ -680,14 +707,15 @@ sweeps vcg_read from 1.30 to 1.55 V over 1 ms. At 1.5 V it reads 0.0123 and
 Area
 ----
 
-The drawn blocks, as ``signoff run`` measured them on commit 3ec820d. The
-cells, switches, level shifter and compensation capacitor are not drawn in
-this release, so the macro's own area is not known yet.
+Every leaf is drawn, and each passes DRC (KLayout's deck and Magic's full
+rules) and matches its schematic in LVS, alone, in its own configuration.
+The column and the top are still schematic levels, so the macro's own area
+is not known yet. Areas as ``signoff run`` measured them on commit b5496e1:
 
 .. list-table::
    :header-rows: 1
 
-   * - Block
+   * - Leaf
      - Area (um2)
      - Outline (um)
    * - OTA
@@ -699,7 +727,68 @@ this release, so the macro's own area is not known yet.
    * - bias
      - 1869
      - 94.62 x 19.75
+   * - level shifter and stop latch
+     - 244
+     - 26.83 x 9.09
+   * - drain switch
+     - 196
+     - 11.47 x 17.08
+   * - floating-gate cell (pitch 15.5 um)
+     - 274
+     - 15.50 x 17.70
 
-.. image:: figures/core_layout.png
-   :alt: The drawn OTA, comparator and bias, from left to right
+.. image:: figures/leaves_layout.png
+   :alt: The six drawn leaves, from left to right the OTA, comparator, bias, level shifter, drain switch and cell
 
+The level shifter keeps its 1.8 V latch in its own p-tap ring and n-well,
+and its two g5v0d10v5 nFETs in an isolated p-well on vneg inside a deep
+n-well on vdd, whose n-well ring also holds its two g5v0d10v5 pFETs. The
+drain switch does the same with its four nFETs and three inverter pFETs, and
+its park pFET sits in an n-well of its own on vss. The junctions of the
+isolated p-wells and deep n-wells are kit diodes beside each instance, with
+the drawn area and perimeter (27.7 um2 and 21.3 um of p-well, 53.9 um2 and
+29.6 um of deep n-well in the level shifter, 20.4 um2 and 19.7 um, 68.5 um2
+and 33.2 um in the drain switch).
+
+The cell places the switches and select inverter along its bottom edge under
+the buses, Minj and Mread side by side above them, and Mtun at the top edge
+in an n-well on vtun that runs across the cell, so eight cells placed at the
+15.5 um pitch share one tunnelling well. The 14 x 14 um MIM covers the cell.
+Its top plate is the floating gate, reached from the three gates by one
+stack of met1, met2 and met3 up to met4. srcbus runs 0.14 um wide with
+0.7 um of space on either side, because its capacitance sets the loop's
+second pole.
+
+The floating gate has no diffusion that could carry an antenna diode, so its
+metal must stay within the kit's antenna ratios to its 8 um2 of gate (Minj,
+Mread and Mtun). signoff does not check antennas. The ratios below are
+measured on the built GDS of the cell, each layer's area or sidewall area
+(perimeter times the layer's thickness in Magic's tech file) over the gate
+area, against the partial-model limits of the antenna section of Magic's
+sky130A tech file. The largest against its limit is the MIM's via3, 0.98
+against 6.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer on the floating gate
+     - Ratio
+     - Limit
+   * - poly beyond the gates (sidewall)
+     - 0.72
+     - 50
+   * - licon / mcon / via1 / via2 (surface)
+     - 0.07 / 0.07 / 0.003 / 0.005
+     - 3 / 3 / 3 / 6
+   * - li (sidewall)
+     - 0.18
+     - 75
+   * - met1 / met2 / met3 (sidewall)
+     - 1.67 / 0.45 / 0.25
+     - 400
+   * - via3 on the MIM (surface)
+     - 0.98
+     - 6
+   * - met4 top-plate contact (sidewall)
+     - 6.3
+     - 400

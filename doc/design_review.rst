@@ -180,8 +180,10 @@ each case and which run shows it.
      - The cell's AC bench turns the overlay's injection and tunnelling off
        and prints V(fg) at its operating point. The drain switch's bench
        loads drn with unselected cells and a 1 uA source.
-     - fgcell_ac and drain_switch_tran at every corner, once the cell and
-       the stop path are drawn
+     - fgcell_ac at every corner on the drawn cell, which prints V(fg) at
+       its operating point (-0.64, -0.76 and -0.50 V, with 1 uA in Minj),
+       and drain_switch_tran at every corner on the drawn drain switch
+       (CI run of commit b5496e1)
    * - 18
      - An erase defined by 300 mV of loss leaves a cell written to 1.2 V at
        0.90 V. A write to 0.9 V then trips at arm, reports at_target with
@@ -226,5 +228,6 @@ each case and which run shows it.
      - Four nFETs in the isolated p-well, three pFETs in n-well on vdd and
        the park pFET in its own n-well on vss. The floating gate climbs to
        met4 in one short stack away from drn and vtun.
-     - lvs in the drain switch's and the cell's own configurations, once
-       they are drawn
+     - lvs in signoff/drain_switch.toml and signoff/fgcell.toml, matched
+       in the CI run of commit b5496e1; the planted fault mtun_well_on_vss
+       is caught by the cell's lvs

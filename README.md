@@ -28,7 +28,7 @@ probe resistor in the cell, and its charge monitors (qmon0 to qmon7) are bench n
  vtarg ----------------------------------------+
                                                v
  bias --ota_ibias--> OTA ----cgbus----+--> comparator --comp--> stop latch --> level shift --> drain switch
-   |  \--vsref-->(+)  (-)   [5 pF]    |                          |    ^                           |
+   |  \--vsref-->(+)  (-)  [6.4 pF]   |                          |    ^                           |
    |                   ^              v                  stopped |    | inj_en                    v
    |--iprog-------> srcbus <---- cell[sel]: Minj source          v    |                 drn: vneg (inject)
    |                              Ccg from cgbus             sequencer (SystemVerilog, 10 MHz)   or vss (park)
@@ -38,48 +38,54 @@ probe resistor in the cell, and its charge monitors (qmon0 to qmon7) are bench n
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit 3ec820d with an empty HOME, which ran
-`signoff run` on each configuration in signoff/. signoff/alyinject.toml, ota.toml, comparator.toml and
-bias.toml each ended SIGNOFF PASS, with nothing on the pending list, and all five planted faults were
-caught. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and
-ff_hot (1.98 V, 85 C, low), with vneg = -2.5 V. The sigma rows run at tt only, the power-down row at ff_hot
-only, as the specification names them. Stretch rows are printed and gate nothing. The erase rows are
-budgets of the design, held in signoff/alyinject.toml, not limits of the specification.
+Every figure below is from `.ci/run` on a clean clone of commit b5496e1 with an empty HOME, which ran
+`signoff run` on each configuration in signoff/. signoff/alyinject.toml and the six block configurations
+(ota, comparator, bias, level_shifter, drain_switch and fgcell) each ended SIGNOFF PASS, with nothing on
+the pending list, and all six planted faults were caught. The corners are tt (1.8 V, 27 C), ss_cold
+(1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low), with vneg = -2.5 V. The
+sigma rows run at tt only, the power-down row at ff_hot only, as the specification names them. Stretch
+rows are printed and gate nothing. The erase rows and the rows of the level shifter, drain switch and
+cell are budgets of the design, held in their configurations, not limits of the specification.
 
-The Source column says what was simulated. "Extracted core" means the whole circuit with the OTA, comparator
-and bias from their drawn layouts (capacitance only) and the cells, switches and level shifter from their
-schematics with estimated wire loads, with the charge overlay on every cell. "Extracted block" means that
+All six leaves are drawn: the OTA, comparator, bias, level shifter (with the stop latch), drain switch and
+floating-gate cell. The Source column says what was simulated. "Extracted leaves" means the whole
+circuit with all six leaves from their drawn layouts (capacitance only), joined by the column and the top,
+which are still schematic levels: they carry the compensation capacitors as kit MIM devices and the
+column's estimated bus loads, and the charge overlay sits on every cell. "Extracted block" means that
 block's layout alone, in its own configuration. "Model" means the error model (model/) on block figures
-that the model bench simulated on the extracted core at the same corner.
+that the model bench simulated on the extracted leaves at the same corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Stop error, worst of 0.9 V and 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.14 | 0.08 | 0.19 | extracted core | program |
-| Signed stop error, 0.9 V / 1.2 V write (mV) |  | +0.13 / +0.14 | +0.08 / +0.08 | +0.19 / +0.17 | extracted core | program |
-| Stop-error sigma, 1.2 V write, 20 mismatch samples (mV) | 1.2 | 0.60 |  |  | extracted core | program |
-| Stop error at 5 V/ms, worst of both writes (mV) | 3 (stretch) | 0.31 | 0.35 | 0.26 | extracted core | program_fast |
-| Ramp, program / program_fast (V/ms) |  | 2.01 / 5.00 | 1.31 / 4.98 | 3.38 / 5.00 | extracted core | program, program_fast |
-| Readback offset, drain parked (mV) |  | -19.3 | -16.6 | -23.7 | extracted core | program |
-| Active current, both rails (uA) | 700 at tt | 247 | 170 | 372 | extracted core | program |
-| Writes ended by done / timeouts |  | 2 / 0 | 2 / 0 | 2 / 0 | extracted core | program |
-| Loop phase margin at -20 / 85 C (deg) | 55 | 67.3 / 68.9 | 66.3 / 68.4 | 67.6 / 68.1 | extracted core | loop_ac |
-| Loop crossover at -20 / 85 C (MHz) |  | 13.8 / 13.5 | 11.1 / 11.1 | 17.2 / 17.1 | extracted core | loop_ac |
+| Stop error, worst of 0.9 V and 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.14 | 0.10 | 0.19 | extracted leaves | program |
+| Signed stop error, 0.9 V / 1.2 V write (mV) |  | +0.14 / +0.14 | +0.09 / +0.10 | +0.19 / +0.19 | extracted leaves | program |
+| Stop-error sigma, 1.2 V write, 20 mismatch samples (mV) | 1.2 | 0.60 |  |  | extracted leaves | program |
+| Stop error at 5 V/ms, worst of both writes (mV) | 3 (stretch) | 0.33 | 0.37 | 0.28 | extracted leaves | program_fast |
+| Ramp, program / program_fast (V/ms) |  | 1.92 / 5.00 | 1.26 / 4.99 | 3.20 / 5.00 | extracted leaves | program, program_fast |
+| Readback offset, drain parked (mV) |  | -20.5 | -17.7 | -25.1 | extracted leaves | program |
+| Active current, both rails (uA) | 700 at tt | 247 | 170 | 372 | extracted leaves | program |
+| Writes ended by done / timeouts |  | 2 / 0 | 2 / 0 | 2 / 0 | extracted leaves | program |
+| Loop phase margin at -20 / 85 C (deg) | 55 | 64.7 / 66.3 | 63.6 / 66.0 | 65.0 / 65.4 | extracted leaves | loop_ac |
+| Loop crossover at -20 / 85 C (MHz) |  | 10.8 / 10.7 | 8.7 / 8.8 | 13.5 / 13.5 | extracted leaves | loop_ac |
 | OTA unity-gain bandwidth into 2 pF at -20 / 85 C (MHz) | 25 | 37.8 / 31.3 | 36.7 / 30.9 | 37.9 / 31.3 | extracted block | ota_ac |
-| Wake, power-down release to ready (us) | 2 | 0.93 | 0.48 | 1.12 | extracted core | wake |
-| Bias start-up to 95 %, in the macro (us) | 2 | 0.018 | 0.026 | 0.015 | extracted core | wake |
+| Wake, power-down release to ready (us) | 2 | 0.92 | 0.56 | 1.11 | extracted leaves | wake |
+| Bias start-up to 95 %, in the macro (us) | 2 | 0.018 | 0.026 | 0.015 | extracted leaves | wake |
 | Bias start-up to 95 %, bias alone (us) | 2 | 0.023 | 0.033 | 0.018 | extracted block | bias_start |
 | Comparator trip-point sigma at 1.2 V, 20 mismatch samples (mV) | 1.2 | 0.79 |  |  | extracted block | comparator_tran |
-| Power-down current, both rails (nA) | 500 at ff_hot |  |  | 203 | extracted core | powerdown |
-| Model against transistors, worst of both targets (mV) | 0.5 | 0.04 | 0.04 | 0.06 | model, extracted core | model |
-| Predicted stop error, worst over 0.9 to 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.17 | 0.12 | 0.23 | model | model |
-| Predicted stop error at 5 V/ms, worst over 0.9 to 1.2 V (mV) |  | 0.38 | 0.42 | 0.32 | model | model |
-| Repeatability sigma, worst over 0.9 to 1.2 V (uV, an estimate from .noise) | 340 (stretch) | 263 | 251 | 301 | model | model |
-| Erase time at vtun = 10 V, cell 5 from 1.2 V to 0.85 V (ms) | 1000 (budget) | 481 | 360 | 680 | extracted core | erase |
-| Level after 1 s at 10 V, cell 2 / cell 5 (mV) | 860 (budget) | 596 / 678 | 533 / 601 | 661 / 764 | extracted core | erase |
-| Erase time at 10 V from the model, and its difference from the bench (ms, %) |  | 479, -0.38 % | 359, -0.29 % | 677, -0.49 % | model | model |
-| Read current, 0.9 V / 1.2 V cell (nA) |  | 0.0123 / 5.14 | 0.0026 / 2.85 | 0.0598 / 9.02 | extracted core | program |
-| Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read) |  | -2.14 / -1.74 | -2.16 / -1.97 | -1.79 / -1.48 | extracted core | program |
-| Charge added to cell 2 by the write of cell 5 (mV) |  | 0.0001 | 0.0000 | 0.0012 | extracted core | program |
+| Power-down current, both rails (nA) | 500 at ff_hot |  |  | 203 | extracted leaves | powerdown |
+| Level shifter, comp to drive_b at -20 / 85 C (ns) | 10 (budget) | 0.75 / 0.71 | 1.29 / 1.11 | 0.45 / 0.45 | extracted block | level_shifter_tran |
+| Drain switch, drive_b to drn parked at -20 / 85 C (ns) | 20 (budget) | 0.62 / 0.67 | 0.67 / 0.73 | 0.58 / 0.62 | extracted block | drain_switch_tran |
+| Cell's gate share C_cg / C_T at write bias | 0.9 (budget) | 0.956 | 0.961 | 0.950 | extracted block | fgcell_ac |
+| Model against transistors, worst of both targets (mV) | 0.5 | 0.03 | 0.03 | 0.05 | model, extracted leaves | model |
+| Predicted stop error, worst over 0.9 to 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.18 | 0.12 | 0.24 | model | model |
+| Predicted stop error at 5 V/ms, worst over 0.9 to 1.2 V (mV) |  | 0.40 | 0.46 | 0.34 | model | model |
+| Repeatability sigma, worst over 0.9 to 1.2 V (uV, an estimate from .noise) | 340 (stretch) | 246 | 231 | 282 | model | model |
+| Erase time at vtun = 10 V, cell 5 from 1.2 V to 0.85 V (ms) | 1000 (budget) | 519 | 387 | 736 | extracted leaves | erase |
+| Level after 1 s at 10 V, cell 2 / cell 5 (mV) | 860 (budget) | 608 / 696 | 546 / 618 | 672 / 782 | extracted leaves | erase |
+| Erase time at 10 V from the model, and its difference from the bench (ms, %) |  | 517, -0.35 % | 386, -0.27 % | 733, -0.45 % | model | model |
+| Read current, 0.9 V / 1.2 V cell (nA) |  | 0.0149 / 5.52 | 0.0031 / 3.07 | 0.0711 / 9.64 | extracted leaves | program |
+| Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read) |  | -2.11 / -1.70 | -2.21 / -1.93 | -1.75 / -1.44 | extracted leaves | program |
+| Charge added to cell 2 by the write of cell 5 (mV) |  | 0.0000 | 0.0000 | 0.0002 | extracted leaves | program |
 
 Every erase figure rests on the tunnelling constants of the literature (Lenzlinger and Snow,
 Fowler-Nordheim Tunneling into Thermally Grown SiO2), applied to the kit's oxide thickness, and none has
@@ -92,39 +98,65 @@ slack of 0.22 ns over the slow and fast corners with a 5 % derate and a 100 ns c
 
 The model adds the comparator's trip-point offset, its delay and the stop path's delay at the write's ramp,
 and the loop's lag, each from a run of the blocks at the same corner (doc/datasheet.rst gives the
-parameters). It runs 0.04 to 0.06 mV above the transistors at every corner. The planted comparator fault
+parameters). It runs 0.03 to 0.05 mV above the transistors at every corner. The planted comparator fault
 moves its prediction to 31.7 mV at tt in the CI's fault run. The model and the transistors move together
 under such a fault, which is why the model's own prediction has rows of its own. The model also
 integrates the tunnelling law for the erase time, from a short run of the loop and the cell at the same
-corner, and lands 0.3 to 0.5 % under the erase bench.
+corner, and lands 0.27 to 0.45 % under the erase bench.
 
-The overlay was checked against the netlists it replaced before anything else changed: `signoff run` on the
-overlay alone gave the same figures as the run before it, within 0.021 mV of stop error, and both runs'
-program decks at ss_cold agree within 5 uV once reltol is tightened, so the difference is the simulator's
-step sequence (doc/design_notes.rst). Mtun then added about 5 fF to each floating gate at write bias
-(12 fF with vtun at 10 V): C_cg / C_T fell from 0.985 to 0.974 at tt, and the loop's margin moved by under
-1 degree.
+### The drawn leaves
 
-The OTA's bandwidth comes from the OTA alone, fed by a 7 uA bench sink (the low end of what the bias block
-gives) and loaded by 2 pF. Drawn against schematic, the OTA loses under 1 % of its bandwidth and the loop
-about 3 degrees of phase margin (`signoff sim ... --schematic` against the CI run; the OTA's schematic runs
-are from commit 722db99, whose OTA is unchanged, and the loop's from commit cb0738d, whose loop bench and
-circuit differ from the CI run's only in how the unselected cells' retention is held at 1 Gohm for the
-operating point):
+Each leaf passes DRC (KLayout's deck and Magic's full rules) and matches its schematic in LVS alone, in its
+own configuration, and every whole-circuit bench simulates its extraction. The stop path's nFETs sit in
+isolated p-wells on vneg inside deep n-wells on vdd, and the well junctions, which Magic does not extract,
+stand as kit diodes beside each instance with the drawn area and perimeter. The cell is 15.5 um wide, the
+column's pitch, and its floating gate is the MIM's top plate, reached from the three gates by one short
+stack. The floating gate has no diffusion for an antenna diode. Its largest antenna ratio against the
+kit's limit is the MIM's via3, 0.98 against 6 (doc/datasheet.rst, Area).
 
-| Corner and temperature | OTA ugb, schematic / extracted (MHz) | Loop margin, schematic / extracted (deg) |
+| Leaf | Area (um2) | Outline (um) |
 |---|---|---|
-| tt, -20 C | 38.0 / 37.8 | 70.4 / 67.3 |
-| tt, 85 C | 31.4 / 31.3 | 71.8 / 68.9 |
-| ss_cold, -20 C | 36.9 / 36.7 | 69.1 / 66.3 |
-| ss_cold, 85 C | 31.0 / 30.9 | 71.2 / 68.4 |
-| ff_hot, -20 C | 38.0 / 37.9 | 70.8 / 67.6 |
-| ff_hot, 85 C | 31.4 / 31.3 | 71.1 / 68.1 |
+| OTA | 1374 | 33.75 x 40.71 |
+| comparator | 3573 | 58.63 x 60.94 |
+| bias | 1869 | 94.62 x 19.75 |
+| level shifter and stop latch | 244 | 26.83 x 9.09 |
+| drain switch | 196 | 11.47 x 17.08 |
+| floating-gate cell | 274 | 15.50 x 17.70 |
 
-The drawn core, from left to right the OTA (1374 um2), the comparator (3573 um2) and the bias (1869 um2),
-as `signoff run` measured them:
+![The six drawn leaves](doc/figures/leaves_layout.png)
 
-![Drawn core](doc/figures/core_layout.png)
+Drawn against schematic, on the same commit (the schematic runs are `signoff sim ... --schematic` with
+every leaf from its schematic, and each block's row from its own configuration; the worse of -20 and 85 C
+where a row names both):
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Level shifter delay, schematic / extracted (ns) | 0.51 / 0.75 | 0.94 / 1.29 | 0.27 / 0.45 |
+| Drain switch park, schematic / extracted (ns) | 0.51 / 0.67 | 0.55 / 0.73 | 0.48 / 0.62 |
+| Gate share, schematic / extracted | 0.971 / 0.956 | 0.975 / 0.961 | 0.966 / 0.950 |
+| Stop error, worst of both writes, schematic / extracted (mV) | 0.11 / 0.14 | 0.06 / 0.10 | 0.15 / 0.19 |
+| Loop phase margin, lower of -20 and 85 C, schematic / extracted (deg) | 76.0 / 64.7 | 75.0 / 63.6 | 76.3 / 65.0 |
+| Erase time at 10 V, schematic / extracted (ms) | 481 / 519 | 360 / 387 | 680 / 736 |
+
+The drawn leaves cost the loop 11 to 12 degrees, and most of it is the cell's: with the core already drawn,
+drawing the cell and the stop path took 9.0 to 9.5 degrees at -20 C (four compensation units, `signoff run`
+at commits 4091edd and 5d3cf0c). The cells' pieces of srcbus and their source wiring add about 34 fF to the
+loop's source node, and the column's schematic still carries its own srcbus estimate on top. The cell's
+srcbus runs narrow and alone to keep that down, and a fifth compensation unit (6.35 pF in all) keeps the
+crossover low enough that the slowest crossed corner (ss silicon with low capacitors at -20 C) holds 57.9
+degrees. The cell's wiring between control gate and floating gate adds about 5 % to C_cg, so the ramp is 4
+to 5 % slower and the erase about 8 % longer. doc/design_notes.rst gives the runs behind each step.
+
+Six planted faults are [[fault]] entries, each a patch applied to a copy:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| one_compensation_unit | cgbus compensation drawn as one 1.27 pF unit instead of five | loop_phase_margin (32.2 deg at ss_cold, -20 C) |
+| comparator_load_link | a load link of the comparator's first_p side drawn to the wrong strip, in the layout script and the schematic, so the comparator trips about 31 mV high | model_stop_error_typ (31.7 mV at tt) |
+| pair_rows_same_side | the comparator pair's second row wired to the wrong drain track | lvs, in signoff/comparator.toml |
+| mtun_well_on_vss | the cell's Mtun well tap drawn onto the vss rail instead of vtun | lvs, in signoff/fgcell.toml |
+| at_target_window_short | at_target's 5-cycle window compared with < instead of <= | sequencer_bench (1 failure) |
+| erase_keeps_flags | the written flags cleared by rst_n only, so they survive an erase | sequencer_bench (52 failures) |
 
 ![Program bench at tt](doc/figures/program_tt.png)
 
@@ -136,29 +168,18 @@ as `signoff run` measured them:
 
 ![Erase time against vtun](doc/figures/erase_time.png)
 
-`.ci/run` took 24 min 14 s (1454 s) of wall time on 8 cores for that commit, with an empty HOME and other
-runs beside it, and 18 min 55 s (1135 s) alone for commit 8808d00, whose later changes are comments and
-documents only and whose figures were the same to every printed digit. The slowest
-single simulation is the program deck at ss_cold: run again under /usr/bin/time from the CI run's deck it took
-159 s of user and 2 s of system CPU, 2.7 of the 4 CPU-minutes budgeted. The erase deck at ss_cold took 20 s, and the model bench
-at ss_cold, which runs the program and erase decks beside its block runs, took 416 s of user and 7 s of system CPU in
-all, and 4 min 11 s of wall time on two processes (`signoff sim` under /usr/bin/time, on the CI clone).
+`.ci/run` took 15 min 38 s (938 s) of wall time on 8 cores for that commit, with an empty HOME and nothing else running.
+The slowest single simulation is the program deck at ss_cold: run again under /usr/bin/time from the CI
+run's deck of commit a25c850, whose circuit is the same, it took 143 s of user and 2 s of system CPU, 2.4 of
+the 4 CPU-minutes budgeted. The configurations still run one after another.
 
-`make plots` makes the program, loop-gain and read-curve plots from fresh tt runs on the extracted core, the
+`make plots` makes the program, loop-gain and read-curve plots from fresh tt runs on the extracted leaves, the
 model's stop error and erase time against target and vtun from the model bench at every corner, and the
-layout picture from the built GDS. The plots committed here were made at commit dcdcb68. `make crossings`
-runs each block's shortest bench at the crossed corners (slow and hot at the low supply, fast and hot at the low supply, fast and cold at the high supply, and slow and fast silicon against
-the other resistor and capacitor corner). Its results are in doc/design_notes.rst.
-
-Five planted faults are [[fault]] entries, each a patch applied to a copy:
-
-| Fault | Slip | Caught by |
-|---|---|---|
-| one_compensation_unit | cgbus compensation drawn as one 1.27 pF unit instead of four | loop_phase_margin (39.0 deg at ss_cold, -20 C) |
-| comparator_load_link | a load link of the comparator's first_p side drawn to the wrong strip, in the layout script and the schematic, so the comparator trips about 31 mV high | model_stop_error_typ (31.7 mV at tt) |
-| pair_rows_same_side | the comparator pair's second row wired to the wrong drain track | lvs, in signoff/comparator.toml |
-| at_target_window_short | at_target's 5-cycle window compared with < instead of <= | sequencer_bench (1 failure) |
-| erase_keeps_flags | the written flags cleared by rst_n only, so they survive an erase | sequencer_bench (52 failures) |
+layout picture from the built GDS. The program, loop-gain and read-curve plots and the layout picture
+committed here were made at commit e9c8fb2, whose circuit is the one above, and the model's two plots at
+commit b5496e1. `make crossings` runs each block's shortest bench at the crossed corners (slow and hot
+at the low supply, fast and hot at the low supply, fast and cold at the high supply, and slow and fast
+silicon against the other resistor and capacitor corner). Its results are in doc/design_notes.rst.
 
 ## Pins
 
@@ -199,7 +220,7 @@ into build/venv.
 | `make erase-write` | writes cell 5 to 1.2 V, erases the column at 10 V for 1 s, then writes cell 5 to 1.2 V again from its erased level, outside CI |
 | `make test` | the test command: builds everything (the layouts too), runs the unit tests, the sequencer's Icarus testbench and reset test, and `signoff run` on each configuration in signoff/ |
 | `make bench BENCH=loop_ac CORNER=ff_hot` | one bench at one corner |
-| `make layout` | builds build/layout/{ota,comparator,bias}.gds from the layout scripts |
+| `make layout` | builds the six leaves' GDS in build/layout from the layout scripts |
 | `make plots` | remakes the plots in doc/figures from fresh tt runs, the model at every corner (stop error and erase time) and the built GDS |
 | `make crossings` | each block's shortest bench at the crossed corners, outside CI |
 
