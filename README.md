@@ -125,9 +125,9 @@ kit's limit is the MIM's via3, 0.98 against 6 (doc/datasheet.rst, Area).
 
 ![The six drawn leaves](doc/figures/leaves_layout.png)
 
-Drawn against schematic, on the same commit (the schematic runs are `signoff sim ... --schematic` with
-every leaf from its schematic, and each block's row from its own configuration; the worse of -20 and 85 C
-where a row names both):
+Drawn against schematic, on the same circuit (the schematic runs are `signoff sim ... --schematic` at commit
+a25c850, whose netlists, layouts and benches are those of b5496e1, with every leaf from its schematic, and
+each block's row from its own configuration; the worse of -20 and 85 C where a row names both):
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
