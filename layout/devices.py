@@ -19,12 +19,16 @@ LAYERS = {
     "hvi": (75, 20),
     "rpm": (86, 20),
     "li": (67, 20),
+    "lires": (67, 13),
     "mcon": (67, 44),
     "met1": (68, 20),
     "via": (68, 44),
     "met2": (69, 20),
     "via2": (69, 44),
     "met3": (70, 20),
+    "capm": (89, 44),
+    "via3": (70, 44),
+    "met4": (71, 20),
 }
 
 # Label and pin purposes of the routing layers
@@ -317,9 +321,7 @@ def place(parent, child, x, y, rotation=0, mirror=False):
     return trans
 
 
-# MIM capacitor layers and rules (um): capm on met3, its top plate reached by
-# via3 and met4
-MIM_LAYERS = {"capm": (89, 44), "via3": (70, 44), "met4": (71, 20)}
+# MIM capacitor rules (um): capm on met3, its top plate reached by via3 and met4
 MIM_M3_ENCLOSURE = 0.14   # capm.3
 MIM_VIA3_INSET = 0.14     # capm.4, capm enclosure of via3
 MIM_M4_INSET = 0.05       # met4 edge inside capm: 0.09 of met4 round the outer via3
@@ -338,17 +340,11 @@ def mim_cap(layout, name, w, l):
     Returns the cell and terminals top (met4) and bottom (met3).
     """
     cell = layout.create_cell(name)
-
-    def shape(key, x0, y0, x1, y1):
-        dbox = db.DBox(snap(x0), snap(y0), snap(x1), snap(y1))
-        cell.shapes(layout.layer(*MIM_LAYERS[key])).insert(dbox)
-        return dbox
-
-    shape("capm", 0, 0, w, l)
+    box(cell, "capm", 0, 0, w, l)
     bottom = box(cell, "met3", -MIM_M3_ENCLOSURE, -MIM_M3_ENCLOSURE, w + MIM_M3_ENCLOSURE, l + MIM_M3_ENCLOSURE)
-    top = shape("met4", MIM_M4_INSET, MIM_M4_INSET, w - MIM_M4_INSET, l - MIM_M4_INSET)
+    top = box(cell, "met4", MIM_M4_INSET, MIM_M4_INSET, w - MIM_M4_INSET, l - MIM_M4_INSET)
     inset = MIM_VIA3_INSET + VIA3 / 2
     for cx in cuts(inset - VIA3 / 2, w - inset + VIA3 / 2, VIA3, MIM_VIA3_PITCH):
         for cy in cuts(inset - VIA3 / 2, l - inset + VIA3 / 2, VIA3, MIM_VIA3_PITCH):
-            shape("via3", cx - VIA3 / 2, cy - VIA3 / 2, cx + VIA3 / 2, cy + VIA3 / 2)
+            box(cell, "via3", cx - VIA3 / 2, cy - VIA3 / 2, cx + VIA3 / 2, cy + VIA3 / 2)
     return cell, {"top": Terminal("met4", top), "bottom": Terminal("met3", bottom)}

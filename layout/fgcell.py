@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from layout.devices import LICON, LICON_PITCH, MCON, MCON_PITCH, box, cuts, label, mim_cap, mosfet, place, snap
+from layout.devices import LICON, LICON_PITCH, MCON, MCON_PITCH, box, cuts, label, mim_cap, mosfet, place
 
 WIDTH = 15.5          # pitch: capm 14 + 2 x 0.14 of met3 + 1.22 to the next plate (capm.2b 1.2)
 
@@ -69,16 +69,6 @@ CAPM = (0.75, 0.6)    # lower left corner of capm
 CAP_SIDE = 14.0
 PLATE_BOTTOM = 0.1    # met3 below capm, where the cg via2s land
 CG_VIA2_Y = 0.35
-
-EXTRA = {"lires": (67, 13), "via3": (70, 44), "met4": (71, 20)}
-
-
-def shape(cell, key, x0, y0, x1, y1):
-    """A box on a layer that devices.LAYERS does not name."""
-    layout = cell.layout()
-    dbox = db.DBox(snap(x0), snap(y0), snap(x1), snap(y1))
-    cell.shapes(layout.layer(*EXTRA[key])).insert(dbox)
-    return dbox
 
 
 def hwire(cell, metal, x0, x1, y, width=WIRE):
@@ -299,7 +289,7 @@ def draw(layout):
     body0, body1 = RPROBE_Y, RPROBE_Y + RPROBE_L
     half = RPROBE_W / 2
     box(top, "li", RPROBE_X - half, chan.bottom - 0.03, RPROBE_X + half, SRC_LINK_Y[1] + 0.03)
-    shape(top, "lires", RPROBE_X - half, body0, RPROBE_X + half, body1)
+    box(top, "lires", RPROBE_X - half, body0, RPROBE_X + half, body1)
     for cy in ((chan.bottom + chan.top) / 2, sum(SRC_LINK_Y) / 2):
         box(top, "mcon", RPROBE_X - 0.085, cy - 0.085, RPROBE_X + 0.085, cy + 0.085)
     # src: Minj's tap, Rprobe's upper head and the riser from the switches
@@ -332,8 +322,8 @@ def draw(layout):
     vwire(top, "met2", FG_RISER_X, FG_Y, via2_y)
     via2(top, FG_RISER_X, via2_y, m3=0)
     island = box(top, "met3", FG_RISER_X - 0.19, ISLAND_Y, FG_RISER_X + 0.19, via3_y + 0.19)
-    shape(top, "via3", FG_RISER_X - 0.1, via3_y - 0.1, FG_RISER_X + 0.1, via3_y + 0.1)
-    shape(top, "met4", FG_RISER_X - 0.2, plate_m4.top - 0.3, FG_RISER_X + 0.2, island.top)
+    box(top, "via3", FG_RISER_X - 0.1, via3_y - 0.1, FG_RISER_X + 0.1, via3_y + 0.1)
+    box(top, "met4", FG_RISER_X - 0.2, plate_m4.top - 0.3, FG_RISER_X + 0.2, island.top)
 
     # Ports and the overlay's nets
     def port(metal, text, x0, y0, x1, y1):
