@@ -68,11 +68,27 @@ unit: venv
 
 test: all unit rtl-test signoff
 
-# Every configuration in signoff/, each whole
+# Every configuration in signoff/, side by side: each run's log, then its
+# verdict and wall time
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: all
-	status=0; for config in signoff/*.toml; do \
-	  case $$config in *.limits.toml) continue;; esac; \
-	  signoff run $$config || status=1; \
+	@mkdir -p build/logs
+	@for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( start=$$(date +%s); \
+	    signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.status; \
+	    echo $$(( $$(date +%s) - start )) > build/logs/$$name.seconds ) & \
+	done; wait
+	@status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "==== $$config"; cat build/logs/$$name.log; \
+	done; \
+	echo "==== wall time of each configuration"; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  printf '%-14s %5s s  %s\n' $$name "$$(cat build/logs/$$name.seconds)" "$$(tail -n 1 build/logs/$$name.log)"; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
 	done; exit $$status
 
 # Writes doc/figures/*.png, which are committed with this generator

@@ -39,5 +39,9 @@ Rcg_read vcg_read_source vcg_read 100
 
 Xdut vdd 0 vneg vtun vtarg vcg_read vread iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 inj_en stopped alyinject
+
+* The stop path's well junctions, which Magic does not extract, beside the macro
+Xstop_wells vdd 0 vneg level_shifter_wells
+Xdrain_wells vdd 0 vneg drain_switch_wells
 Cstopped stopped 0 20f
 

@@ -27,6 +27,10 @@ Rinj_en low_source inj_en 1k
 
 Xdut vdd 0 vneg vtun vtarg vcg_read vread iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + pd low low sel2 low low low low low inj_en stopped alyinject
+
+* The stop path's well junctions, which Magic does not extract, beside the macro
+Xstop_wells vdd 0 vneg level_shifter_wells
+Xdrain_wells vdd 0 vneg drain_switch_wells
 Cstopped stopped 0 20f
 
 .tran 10n 24u

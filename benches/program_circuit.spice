@@ -43,6 +43,10 @@ Ra2 a2_source a2 50
 
 Xdut vdd_dut 0 vneg vtun vtarg vcg_read vread iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
 + pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 inj_en stopped alyinject
+
+* The stop path's well junctions, which Magic does not extract, beside the macro
+Xstop_wells vdd_dut 0 vneg level_shifter_wells
+Xdrain_wells vdd_dut 0 vneg drain_switch_wells
 Xsequencer clk rst_n start a0 a1 a2 rewrite erase stopped pd sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 inj_en busy done
 + at_target timeout refused vdd 0 sequencer_io
 

@@ -5,8 +5,6 @@ Xbias pd ota_ibias comp_ibias srcbus vsref vdd vss bias
 Xota vsref srcbus cgbus ota_ibias pd vdd vss ota
 Xcomp cgbus vtarg comp comp_ibias pd vdd vss comparator
 Xstop inj_en comp stopped drive drive_b vdd vss vneg level_shifter
-Xstop_wells vdd vss vneg level_shifter_wells
 Xdrain drive drive_b drn vdd vss vneg drain_switch
-Xdrain_wells vdd vss vneg drain_switch_wells
 Xcolumn cgbus vcg_read srcbus drn vread vtun iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 vdd vss column
 .ends alyinject
