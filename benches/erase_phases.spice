@@ -1,6 +1,6 @@
 * Erase bench: the writes and first readbacks, then the erase
 save v(xdut.cgbus) v(vtun) v(inj_en) v(sel2) v(sel5) v(qmon2) v(qmon5) v(vdd) v(stopped)
-+ v(xdut.xcolumn.xcell0.fg) v(xdut.xcolumn.xcell0.cg) v(xdut.xcolumn.xcell1.fg) v(xdut.xcolumn.xcell1.cg) v(xdut.xcolumn.xcell2.fg) v(xdut.xcolumn.xcell2.cg) v(xdut.xcolumn.xcell3.fg) v(xdut.xcolumn.xcell3.cg) v(xdut.xcolumn.xcell4.fg) v(xdut.xcolumn.xcell4.cg) v(xdut.xcolumn.xcell5.fg) v(xdut.xcolumn.xcell5.cg) v(xdut.xcolumn.xcell6.fg) v(xdut.xcolumn.xcell6.cg) v(xdut.xcolumn.xcell7.fg) v(xdut.xcolumn.xcell7.cg)
++ v(xdut.xcolumn.xcell0_fg) v(xdut.xcolumn.xcell0_cg) v(xdut.xcolumn.xcell1_fg) v(xdut.xcolumn.xcell1_cg) v(xdut.xcolumn.xcell2_fg) v(xdut.xcolumn.xcell2_cg) v(xdut.xcolumn.xcell3_fg) v(xdut.xcolumn.xcell3_cg) v(xdut.xcolumn.xcell4_fg) v(xdut.xcolumn.xcell4_cg) v(xdut.xcolumn.xcell5_fg) v(xdut.xcolumn.xcell5_cg) v(xdut.xcolumn.xcell6_fg) v(xdut.xcolumn.xcell6_cg) v(xdut.xcolumn.xcell7_fg) v(xdut.xcolumn.xcell7_cg)
 
 * The run has three phases, each from its own operating point: the writes
 * and first readbacks, the erase asleep, and the second readbacks. ngspice
@@ -25,7 +25,7 @@ tran 50n 18u
 .include retention_release.spice
 stop when time > 3.8u
 resume
-let gate = v(xdut.xcolumn.xcell2.fg)
+let gate = v(xdut.xcolumn.xcell2_fg)
 let store = gate[length(gate) - 1] - 0.9
 alter ncharge2 vstore = $&store
 alter ncharge2 rleak = 3e5
@@ -37,7 +37,7 @@ delete all
 
 stop when time > 11.8u
 resume
-let gate = v(xdut.xcolumn.xcell5.fg)
+let gate = v(xdut.xcolumn.xcell5_fg)
 let store = gate[length(gate) - 1] - 1.2
 alter ncharge5 vstore = $&store
 alter ncharge5 rleak = 3e5

@@ -2,8 +2,7 @@ alyinject loop_ac: programming loop broken at the OTA output, at injection bias
 
 .include macro.spice
 .include references.spice
-.include column_drain.spice
-.include overlay.spice
+.include overlay_column.spice
 
 Vcg_read vcg_read_source 0 1.5
 Rcg_read vcg_read_source vcg_read 100
@@ -34,8 +33,14 @@ Rdrive_b drive_b_source drive_b 1k
 Xbias pd ota_ibias comp_ibias srcbus vsref vdd 0 bias
 Xota vsref srcbus ota_out ota_ibias pd vdd 0 ota
 Xcomp cgbus vtarg comp comp_ibias pd vdd 0 comparator
-Xdut cgbus vcg_read srcbus vread vtun iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
-+ 0 0 sel2 0 0 0 0 0 drive drive_b vdd 0 vneg column_drain
+Xdrain drive drive_b drn vdd 0 vneg drain_switch
+Xdrain_wells vdd 0 vneg drain_switch_wells
+Xcolumn cgbus vcg_read srcbus drn vread vtun iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
++ 0 0 sel2 0 0 0 0 0 vdd 0 column
+
+* srcbus from the column's tap to the OTA and bias: an estimate of the macro's
+* short wire there, at its 5 fF budget
+Cwire_srcbus srcbus 0 5f
 
 * Next-stage loads of the unused outputs
 Ccomp_load comp 0 5f
@@ -58,7 +63,7 @@ foreach cell 0 1 3 4 5 6 7
 end
 
 op
-let drain_v = v(xdut.drn)
+let drain_v = v(drn)
 print drain_v
 
 alter vprobe ac = 1

@@ -2,7 +2,7 @@
 set wr_singlescale
 set wr_vecnames
 save v(xdut.cgbus) v(vtarg) v(stopped) v(inj_en) v(sel2) v(sel5) v(qmon2) v(qmon5) v(done) v(at_target) v(timeout)
-+ i(vdut) i(vvneg) i(viout2) i(viout5) v(vdd) v(vcg_read) v(xdut.xcolumn.xcell2.fg) v(xdut.xcolumn.xcell5.fg)
++ i(vdut) i(vvneg) i(viout2) i(viout5) v(vdd) v(vcg_read) v(xdut.xcolumn.xcell2_fg) v(xdut.xcolumn.xcell5_fg)
 
 * Starting charge: a guess well below target, so that no corner trips at arm
 alter ncharge2 vstore = -1.30
@@ -20,7 +20,7 @@ tran 50n 100u
 * resistance for 1 us so that the stored charge moves to that value.
 stop when time > 3.35u
 resume
-let gate = v(xdut.xcolumn.xcell2.fg)
+let gate = v(xdut.xcolumn.xcell2_fg)
 let store = gate[length(gate) - 1] - (0.9 - 0.040)
 alter ncharge2 vstore = $&store
 alter ncharge2 rleak = 3e5
@@ -52,7 +52,7 @@ end
 
 stop when time > 55.35u
 resume
-let gate = v(xdut.xcolumn.xcell5.fg)
+let gate = v(xdut.xcolumn.xcell5_fg)
 let store = gate[length(gate) - 1] - (1.2 - 0.040)
 alter ncharge5 vstore = $&store
 alter ncharge5 rleak = 3e5

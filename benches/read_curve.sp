@@ -50,7 +50,7 @@ Xdrain_wells vdd 0 vneg drain_switch_wells
 Cstopped stopped 0 20f
 
 .control
-save v(vcg_read) i(viout2) i(viout5) v(stopped) v(xdut.cgbus) v(xdut.xcolumn.xcell2.fg) v(xdut.xcolumn.xcell5.fg)
+save v(vcg_read) i(viout2) i(viout5) v(stopped) v(xdut.cgbus) v(xdut.xcolumn.xcell2_fg) v(xdut.xcolumn.xcell5_fg)
 
 * Starting charge well below target, as in the program bench
 alter ncharge2 vstore = -1.30
@@ -68,7 +68,7 @@ tran 50n 1020u
 .include retention_release.spice
 stop when time > 3.8u
 resume
-let gate = v(xdut.xcolumn.xcell2.fg)
+let gate = v(xdut.xcolumn.xcell2_fg)
 let store = gate[length(gate) - 1] - 0.9
 alter ncharge2 vstore = $&store
 alter ncharge2 rleak = 3e5
@@ -80,7 +80,7 @@ delete all
 
 stop when time > 11.8u
 resume
-let gate = v(xdut.xcolumn.xcell5.fg)
+let gate = v(xdut.xcolumn.xcell5_fg)
 let store = gate[length(gate) - 1] - 1.2
 alter ncharge5 vstore = $&store
 alter ncharge5 rleak = 3e5

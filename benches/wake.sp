@@ -2,8 +2,7 @@ alyinject wake: power-down release to ready, drain parked
 
 .include macro.spice
 .include references.spice
-.include column_drain.spice
-.include overlay.spice
+.include overlay_column.spice
 
 Vcg_read vcg_read_source 0 1.5
 Rcg_read vcg_read_source vcg_read 100
@@ -33,8 +32,14 @@ Xota vsref srcbus cgbus ota_ibias_in pd vdd 0 ota
 Xcomp cgbus vtarg comp comp_ibias pd vdd 0 comparator
 Xstop inj_en comp stopped drive drive_b vdd 0 vneg level_shifter
 Xstop_wells vdd 0 vneg level_shifter_wells
-Xdut cgbus vcg_read srcbus vread vtun iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
-+ low low sel2 low low low low low drive drive_b vdd 0 vneg column_drain
+Xdrain drive drive_b drn vdd 0 vneg drain_switch
+Xdrain_wells vdd 0 vneg drain_switch_wells
+Xcolumn cgbus vcg_read srcbus drn vread vtun iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
++ low low sel2 low low low low low vdd 0 column
+
+* srcbus from the column's tap to the OTA and bias: an estimate of the macro's
+* short wire there, at its 5 fF budget
+Cwire_srcbus srcbus 0 5f
 Cstopped stopped 0 20f
 
 .control

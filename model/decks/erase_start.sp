@@ -4,15 +4,16 @@ model erase_start: floating gate of a cell written to 1.2 V, asleep, as vtun ste
 .include blocks.spice
 .include ../../benches/references.spice
 .include ../../spice/column.spice
-.include ../../benches/column_drain.spice
-.include ../../benches/overlay.spice
+.include ../../benches/overlay_column.spice
 
 * The loop closed on cell 5 with the stop latch held clear; the comparator
 * itself on a light load
 Vota_inp ota_inp vsref 0
 Vota_out ota_out cgbus 0
-Xdut cgbus vcg_read srcbus vread vtun iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
-+ 0 0 0 0 0 sel5 0 0 drive drive_b vdd 0 vneg column_drain
+Xcolumn cgbus vcg_read srcbus drn vread vtun iout0 iout1 iout2 iout3 iout4 iout5 iout6 iout7
++ 0 0 0 0 0 sel5 0 0 vdd 0 column
+Xdrain drive drive_b drn vdd 0 vneg drain_switch
+Xdrain_wells vdd 0 vneg drain_switch_wells
 Vstop stop_in 0 0
 Ccomp comp 0 5f
 Vcg_read vcg_read_source 0 1.5
@@ -31,12 +32,12 @@ Rvtun vtun_source vtun 1k
 * to 37 us, gives C_T at erase bias over the erase's own span. We take it from
 * a transient because an AC probe needs the retention path made stiff for its
 * operating point, and that read C_T 1 to 2 % low.
-Ierase 0 xdut.xcolumn.xcell5.fg PWL(0 0 36u 0 36.01u {erase_charge / 1u} 37u {erase_charge / 1u} 37.01u 0)
+Ierase 0 xcolumn.xcell5_fg PWL(0 0 36u 0 36.01u {erase_charge / 1u} 37u {erase_charge / 1u} 37.01u 0)
 
 .csparam supply = {vdd}
 
 .control
-save v(xdut.xcolumn.xcell5.fg) v(cgbus) v(vtun) v(qmon5) v(pd) v(vdd)
+save v(xcolumn.xcell5_fg) v(cgbus) v(vtun) v(qmon5) v(pd) v(vdd)
 
 * Awake from 0.2 us, armed from 2.2 us to 3.81 us, asleep from 5 us
 alter vpd pwl = [ 0 $&supply 0.2u $&supply 0.21u 0 5u 0 5.002u $&supply ]
@@ -50,7 +51,7 @@ alter ncharge5 vstore = -1.75
 * inj_en falls 10 ns after it ends
 stop when time > 2.8u
 tran 10n 40u
-let gate = v(xdut.xcolumn.xcell5.fg)
+let gate = v(xcolumn.xcell5_fg)
 let store = gate[length(gate) - 1] - target
 alter ncharge5 vstore = $&store
 alter ncharge5 rleak = 3e5
@@ -64,14 +65,14 @@ resume
 * Levels at each step
 meas tran written_v find v(cgbus) at = 3.805u
 meas tran pd_asleep find v(pd) at = 6.9u
-meas tran fg_asleep find v(xdut.xcolumn.xcell5.fg) at = 6.9u
-meas tran fg_95 find v(xdut.xcolumn.xcell5.fg) at = 25u
+meas tran fg_asleep find v(xcolumn.xcell5_fg) at = 6.9u
+meas tran fg_95 find v(xcolumn.xcell5_fg) at = 25u
 meas tran vtun_95 find v(vtun) at = 25u
-meas tran fg_105 find v(xdut.xcolumn.xcell5.fg) at = 30u
+meas tran fg_105 find v(xcolumn.xcell5_fg) at = 30u
 meas tran vtun_105 find v(vtun) at = 30u
-meas tran fg_100 find v(xdut.xcolumn.xcell5.fg) at = 35.9u
+meas tran fg_100 find v(xcolumn.xcell5_fg) at = 35.9u
 meas tran vtun_100 find v(vtun) at = 35.9u
-meas tran fg_moved find v(xdut.xcolumn.xcell5.fg) at = 40u
+meas tran fg_moved find v(xcolumn.xcell5_fg) at = 40u
 
 * Charge that tunnels, from the cell's monitor (1 V for 10 fC): before the
 * gate is read at 10 V, and while the erase's charge is pushed on
