@@ -28,14 +28,17 @@ build/va/fgcharge.osdi: va/fgcharge.va
 
 venv: $(VENV)/ready
 
-# Drawn leaves: build/layout/{block}.gds, never committed
-BLOCKS := ota comparator bias level_shifter drain_switch fgcell
+# Drawn blocks: build/layout/{block}.gds, never committed
+BLOCKS := ota comparator bias level_shifter drain_switch fgcell column
 LAYOUT_GDS := $(BLOCKS:%=build/layout/%.gds)
 
 layout: $(LAYOUT_GDS)
 
 build/layout/%.gds: layout/%.py layout/devices.py layout/core.py $(VENV)/ready
 	$(PYTHON) -m layout.core $*
+
+# The column draws the cell into its own layout
+build/layout/column.gds: layout/fgcell.py
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)
@@ -89,9 +92,10 @@ plots: all layout-plot
 	done
 	$(PYTHON) -m measure.plots doc/figures
 
-# The drawn leaves, rendered from the built GDS
+# The drawn leaves and the column, rendered from the built GDS
 layout-plot: layout
 	$(PYTHON) -m layout.render doc/figures/leaves_layout.png
+	$(PYTHON) -m layout.render doc/figures/column_layout.png column
 
 # Each block's shortest bench at the crossed corners, outside CI
 crossings: all

@@ -15,14 +15,14 @@ Xcolumn cgbus vcg_read srcbus drn vread vtun iout0 iout1 iout2 iout3 iout4 iout5
 * Injection and tunnelling off: the retention path can't return them at DC
 .include charge_model.spice
 .model cell_hold fgcharge beta=1e-30 area=0
-Ncharge0 xcolumn.xcell0.fg xcolumn.xcell0.cg xcolumn.xcell0.chan xcolumn.xcell0.src drn vtun qmon0 cell_hold vstore=-1.7 rleak=1e9
-Ncharge1 xcolumn.xcell1.fg xcolumn.xcell1.cg xcolumn.xcell1.chan xcolumn.xcell1.src drn vtun qmon1 cell_hold vstore=-1.7 rleak=1e9
-Ncharge2 xcolumn.xcell2.fg xcolumn.xcell2.cg xcolumn.xcell2.chan xcolumn.xcell2.src drn vtun qmon2 cell_hold vstore=-1.7 rleak=1e9
-Ncharge3 xcolumn.xcell3.fg xcolumn.xcell3.cg xcolumn.xcell3.chan xcolumn.xcell3.src drn vtun qmon3 cell_hold vstore=-1.7 rleak=1e9
-Ncharge4 xcolumn.xcell4.fg xcolumn.xcell4.cg xcolumn.xcell4.chan xcolumn.xcell4.src drn vtun qmon4 cell_hold vstore=-1.7 rleak=1e9
-Ncharge5 xcolumn.xcell5.fg xcolumn.xcell5.cg xcolumn.xcell5.chan xcolumn.xcell5.src drn vtun qmon5 cell_hold vstore=-1.7 rleak=1e9
-Ncharge6 xcolumn.xcell6.fg xcolumn.xcell6.cg xcolumn.xcell6.chan xcolumn.xcell6.src drn vtun qmon6 cell_hold vstore=-1.7 rleak=1e9
-Ncharge7 xcolumn.xcell7.fg xcolumn.xcell7.cg xcolumn.xcell7.chan xcolumn.xcell7.src drn vtun qmon7 cell_hold vstore=-1.7 rleak=1e9
+Ncharge0 xcolumn.xcell0_fg xcolumn.xcell0_cg xcolumn.xcell0_chan xcolumn.xcell0_src drn vtun qmon0 cell_hold vstore=-1.7 rleak=1e9
+Ncharge1 xcolumn.xcell1_fg xcolumn.xcell1_cg xcolumn.xcell1_chan xcolumn.xcell1_src drn vtun qmon1 cell_hold vstore=-1.7 rleak=1e9
+Ncharge2 xcolumn.xcell2_fg xcolumn.xcell2_cg xcolumn.xcell2_chan xcolumn.xcell2_src drn vtun qmon2 cell_hold vstore=-1.7 rleak=1e9
+Ncharge3 xcolumn.xcell3_fg xcolumn.xcell3_cg xcolumn.xcell3_chan xcolumn.xcell3_src drn vtun qmon3 cell_hold vstore=-1.7 rleak=1e9
+Ncharge4 xcolumn.xcell4_fg xcolumn.xcell4_cg xcolumn.xcell4_chan xcolumn.xcell4_src drn vtun qmon4 cell_hold vstore=-1.7 rleak=1e9
+Ncharge5 xcolumn.xcell5_fg xcolumn.xcell5_cg xcolumn.xcell5_chan xcolumn.xcell5_src drn vtun qmon5 cell_hold vstore=-1.7 rleak=1e9
+Ncharge6 xcolumn.xcell6_fg xcolumn.xcell6_cg xcolumn.xcell6_chan xcolumn.xcell6_src drn vtun qmon6 cell_hold vstore=-1.7 rleak=1e9
+Ncharge7 xcolumn.xcell7_fg xcolumn.xcell7_cg xcolumn.xcell7_chan xcolumn.xcell7_src drn vtun qmon7 cell_hold vstore=-1.7 rleak=1e9
 
 .control
 * Cell 2's stored charge that passes iprog (1 uA) in Minj, by halving a
@@ -44,7 +44,7 @@ let stored = ($low + $high) / 2
 set stored = "$&stored"
 alter ncharge2 vstore = $stored
 op
-let fg_v = v(xcolumn.xcell2.fg)
+let fg_v = v(xcolumn.xcell2_fg)
 let minj_ua = -i(vsrcbus) * 1e6
 print fg_v minj_ua
 

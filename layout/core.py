@@ -6,7 +6,8 @@ import sys
 
 import klayout.db as db
 
-BLOCKS = ("ota", "comparator", "bias", "level_shifter", "drain_switch", "fgcell")
+LEAVES = ("ota", "comparator", "bias", "level_shifter", "drain_switch", "fgcell")
+BLOCKS = LEAVES + ("column",)
 
 
 def build(name, folder):

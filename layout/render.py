@@ -1,4 +1,4 @@
-"""Draws the built leaves side by side into one PNG, in the kit's layer colours."""
+"""Draws built blocks side by side into one PNG, in the kit's layer colours."""
 
 import os
 import sys
@@ -6,21 +6,25 @@ import sys
 import klayout.db as db
 import klayout.lay as lay
 
-from layout.core import BLOCKS
+from layout.core import BLOCKS, LEAVES
 
 GAP = 10.0
 HIDDEN = {(235, 4), (81, 4)}
 
 
 def main(argv):
-    if len(argv) != 1:
-        raise SystemExit("usage: python3 -m layout.render OUT.png")
+    if not argv:
+        raise SystemExit("usage: python3 -m layout.render OUT.png [BLOCK ...]")
     out = argv[0]
+    names = argv[1:] or LEAVES
+    for name in names:
+        if name not in BLOCKS:
+            raise SystemExit(f"render: no block '{name}'; the drawn blocks are: {' '.join(BLOCKS)}")
     combined = db.Layout()
     combined.dbu = 0.001
-    top = combined.create_cell("alyinject_leaves")
+    top = combined.create_cell("alyinject_blocks")
     x = 0.0
-    for name in BLOCKS:
+    for name in names:
         path = f"build/layout/{name}.gds"
         if not os.path.exists(path):
             raise SystemExit(f"render: {path} is missing; run make layout first")
@@ -54,7 +58,7 @@ def main(argv):
     view.max_hier()
     view.zoom_fit()
     outline = top.dbbox()
-    width = 1600
+    width = min(1600, int(8 * outline.width()))
     height = max(200, int(width * outline.height() / outline.width() * 1.1))
     view.save_image(out, width, height)
     print(f"render: wrote {out}")

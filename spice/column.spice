@@ -19,12 +19,4 @@ XCcomp1 cgbus vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCcomp2 cgbus vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCcomp3 cgbus vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 XCcomp4 cgbus vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-
-* Wire estimates along the column
-Cwire_cgbus cgbus vss 150f
-Cwire_srcbus srcbus vss 10f
-Cwire_drn drn vss 100f
-
-* n-well of the eight Mtun to substrate, an estimate for 4 x 150 um of well
-Cwell_vtun vtun vss 80f
 .ends column
