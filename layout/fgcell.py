@@ -10,7 +10,10 @@ WIDTH = 15.5          # pitch: capm 14 + 2 x 0.14 of met3 + 1.22 to the next pla
 # pole. It runs narrow and alone, so everything above it is lifted by RISE
 # (um) to leave it 0.7 um of space on either side.
 RISE = 0.8
-HEIGHT = 16.9 + RISE
+# The MIM and its plate sit LIFT (um) higher, so that srcbus passes 0.68 um
+# below the plate's edge instead of under it: 0.24 fF to cg a cell, not 0.71.
+LIFT = 2.0
+HEIGHT = 16.9 + RISE + LIFT
 
 WIRE = 0.3            # met1 buses
 STUB = 0.26           # met1 and met2 jumpers
@@ -30,7 +33,9 @@ SRC_JOIN_Y = 5.08 + RISE  # met2, Msrc and Mgnd drains
 # Switch row: diffusion bottom, nFETs and pFETs as (name, kind, w, nf, x, flipped)
 ROW_Y = 3.25 + RISE
 SWITCHES = [
-    ("XMsrc", "nfet", 1.0, 1, 3.015, False),
+    # Msrc narrow: eight of them hang on srcbus, and the selected one drops
+    # only 3 to 7 mV at 1 uA, inside the loop
+    ("XMsrc", "nfet", 0.42, 1, 3.015, False),
     ("XMgnd", "nfet", 0.42, 1, 4.345, True),
     ("XMseln", "nfet", 0.5, 1, 5.675, False),
     ("XMcgn", "nfet", 1.0, 1, 7.005, False),
@@ -57,7 +62,7 @@ SRC_RISER_X = 3.6
 # Floating gate
 FG_Y = 11.0 + RISE    # met1 join
 FG_RISER_X = 3.0
-ISLAND_Y = 15.95      # met3 bottom: 1.2 over the bottom plate, 1.34 over capm
+ISLAND_Y = 15.95 + LIFT   # met3 bottom: 1.2 over the bottom plate, 1.34 over capm
 
 # Tunnelling row
 VTUN_WELL_BOTTOM = 12.35 + RISE   # 2.0 over the HV wells below
@@ -65,10 +70,10 @@ MTUN_X = 4.5
 MTUN_TOP = VTUN_WELL_BOTTOM + 0.68 + 2.0   # diffusion top (the device is mirrored)
 
 # MIM
-CAPM = (0.75, 0.6)    # lower left corner of capm
+CAPM = (0.75, 0.6 + LIFT)   # lower left corner of capm
 CAP_SIDE = 14.0
-PLATE_BOTTOM = 0.1    # met3 below capm, where the cg via2s land
-CG_VIA2_Y = 0.35
+PLATE_BOTTOM = CAPM[1] - 0.5   # met3 below capm, where the cg via2s land
+CG_VIA2_Y = CAPM[1] - 0.25
 
 
 def hwire(cell, metal, x0, x1, y, width=WIRE):
@@ -88,9 +93,9 @@ def via1(cell, x, y, m1=(PAD, STUB), m2=(STUB, PAD)):
     box(cell, "met2", x - m2[0] / 2, y - m2[1] / 2, x + m2[0] / 2, y + m2[1] / 2)
 
 
-def via2(cell, x, y, m3=0.37):
+def via2(cell, x, y, m3=0.37, m2=(PAD2, PAD2)):
     box(cell, "via2", x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    box(cell, "met2", x - PAD2 / 2, y - PAD2 / 2, x + PAD2 / 2, y + PAD2 / 2)
+    box(cell, "met2", x - m2[0] / 2, y - m2[1] / 2, x + m2[0] / 2, y + m2[1] / 2)
     if m3:
         box(cell, "met3", x - m3 / 2, y - m3 / 2, x + m3 / 2, y + m3 / 2)
 
@@ -218,11 +223,12 @@ def draw(layout):
     x = source_x("XMselp")
     box(top, "met1", x - 0.13, BUS_Y["vdd"], x + 0.13, ROW_Y - 0.3)
 
-    # cg: drains down to via2 on the plate's strip below capm
+    # cg: drains down to via2 on the plate's strip below capm. The via2 pads
+    # are 0.28 across, so that they clear the bus vias of the sources beside them.
     for name in ("XMcgn", "XMrdn", "XMcgp", "XMrdp"):
         x = drain_x(name)
         vwire(top, "met2", x, dev[name].mid("d"), CG_VIA2_Y)
-        via2(top, x, CG_VIA2_Y, m3=0)
+        via2(top, x, CG_VIA2_Y, m3=0, m2=(0.28, PAD2))
 
     # sel: met1 line over the row, gates on it by met1 stubs; riser from the bottom edge
     sel_names = ("XMsrc", "XMseln", "XMcgn", "XMrdp", "XMselp")

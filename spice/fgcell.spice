@@ -24,8 +24,10 @@ XMcgp cgbus sel_b cg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.87 as=0.58 pd=7
 XMrdn vcg_read sel_b cg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMrdp vcg_read sel cg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* Injection source to srcbus when selected, else to vss
-XMsrc srcbus sel src vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Injection source to srcbus when selected, else to vss. Msrc is narrow: all
+* eight cells of a column hang its drain on srcbus, and at 1 uA the selected
+* one drops only 3 to 7 mV, inside the loop.
+XMsrc srcbus sel src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMgnd vss sel_b src vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Select inverter
