@@ -627,3 +627,55 @@ bench's, as it did on schematic cells (``signoff sim
 signoff/alyinject.toml model`` at each corner). In a write the switch sees
 only C_cg (1 - C_cg / C_T) and the wiring of cg, so the loop is not slowed
 by it.
+
+The drawn column
+----------------
+The first draw of the column failed DRC on one shape (``signoff run
+signoff/column.toml --only drc,lvs``, before commit f6c53d0): the met3
+landing of the via3 that takes cgbus up to the compensation's top plates
+was 0.4 um square, 0.16 um2, under the 0.24 um2 of met3.6 (one error in
+KLayout's deck, three in Magic's). The landing is now 0.5 um square. LVS
+matched at the first run.
+
+The drawn column then missed its source-node row. At commit f6c53d0 it read
+44.96, 44.82 and 44.52 fF at tt, ss_cold and ff_hot against 40 fF
+(``signoff sim signoff/column.toml column_ac`` at each corner). Its
+extraction put 28.5 fF of wiring on srcbus, 3.56 fF for each cell: 1.40 fF
+to vss, 0.78 fF to vcg_read, 0.71 fF to cg (the MIM's met3 plate ran over
+the bus), 0.26 fF to sel, 0.22 fF to src and 0.13 fF to vdd. The rest was
+the eight source switches, the selected cell's Minj and its n-well, and
+that cell's src wiring. Wider space round the bus did not help: with 1.1
+and 1.6 um to its neighbours instead of 0.7 um, the cell alone carried 3.45
+and 3.50 fF (``signoff extract signoff/fgcell.toml fgcell``), because the
+fringe that left the neighbours went to the plate and the substrate. Two
+changes did. Msrc went from 1 to 0.42 um, which alone gave 38.18 fF at tt.
+The MIM and its plate were lifted off the bus, so that the plate's lower
+edge passes 0.68 um above srcbus, and lifts of 1.0, 1.5 and 2.0 um then gave
+37.33, 35.91 and 34.82 fF at tt. We took 2.0 um. The cell's srcbus wiring
+is now 2.91 fF, of which 0.24 fF goes to cg, and at commit d646c88 the
+column reads 34.81, 33.76 and 34.89 fF (``signoff run
+signoff/column.toml``, extracted layout), 5.1 fF under the row at its worst
+corner. The cell grows from 17.7 to 19.7 um tall (274.35 to 305.35 um2) and
+the column is 131.28 by 46.24 um (6070 um2). The narrow Msrc drops 3.7 mV
+at tt, 7.3 mV at ss_cold and 2.8 mV at ff_hot with 1 uA through it, read
+from trial copies of the column_ac deck, and that drop stays inside the
+loop. The cell's gate share moved from 0.9563, 0.9614 and 0.9501 to
+0.9562, 0.9615 and 0.9499 (``signoff run signoff/fgcell.toml``).
+
+The lift first failed DRC in the cell: the cg via2s moved up among the via1
+pads that take the switch sources onto cgbus and vcg_read, and their 0.37 um
+met2 pads sat 0.125 um from them (six m2.2 errors in KLayout's deck, 28
+met2.2 in Magic's). The cg via2 pads are now 0.28 um across, with 0.04 um of
+met2 beside the cut and 0.085 um above and below it, as both decks allow.
+
+column_ac now names the cells' nets as the drawn column's extraction does
+(xcolumn.xcell2_fg), so it runs on the extracted column only: with
+``--schematic`` its overlay lands on nets that the schematic doesn't have,
+and the operating point fails. The column's schematic has lost its wire
+estimates, and signoff/alyinject.toml does not yet take the column's
+layout, so until it does, the whole-circuit benches see eight extracted
+cells and the schematic compensation, without the wiring that the column
+adds round them (the cgbus riser, the compensation's plates and the sel
+lines under them). loop_ac on that netlist gives a phase margin of 66.4
+to 70.4 degrees over the corners and both temperatures (``signoff sim
+signoff/alyinject.toml loop_ac`` at each corner, commit 3216809).
