@@ -26,7 +26,7 @@ def program_plot(table, target):
     axes[0].set_ylim(0.75, 1.3)
     axes[0].set_ylabel("V")
     axes[0].legend(loc="upper left")
-    axes[0].set_title(f"Program bench at tt, extracted leaves\nstop error {found['error_09_mv']:+.2f} mV (0.9 V) and "
+    axes[0].set_title(f"Program bench at tt, extracted column and leaves\nstop error {found['error_09_mv']:+.2f} mV (0.9 V) and "
                       f"{found['error_12_mv']:+.2f} mV (1.2 V), ramp {found['ramp_v_per_ms']:.2f} V/ms", fontsize=10)
     for name, offset in (("inj_en", 0), ("stopped", 2.2), ("sel2", 4.4), ("sel5", 6.6)):
         axes[1].plot(time, waves[name] / waves["vdd"] + offset, label=name)
@@ -49,7 +49,7 @@ def loop_plot(table, target):
     axes[0].semilogx(frequency, magnitude)
     axes[0].axhline(0, color="grey", linewidth=0.5)
     axes[0].set_ylabel("loop gain (dB)")
-    axes[0].set_title(f"Programming loop at tt and 27 C, extracted leaves\ncrossover {crossing / 1e6:.1f} MHz, phase margin {margin:.0f} deg", fontsize=10)
+    axes[0].set_title(f"Programming loop at tt and 27 C, extracted column and leaves\ncrossover {crossing / 1e6:.1f} MHz, phase margin {margin:.0f} deg", fontsize=10)
     axes[1].semilogx(frequency, phase)
     axes[1].set_ylabel("phase (deg)")
     axes[1].set_xlabel("frequency (Hz)")
@@ -68,7 +68,7 @@ def model_plot(curves, target):
     axes.axhline(0, color="grey", linewidth=0.5)
     axes.set_xlabel("target (V)")
     axes.set_ylabel("predicted stop error (mV)")
-    axes.set_title("Error model on the six extracted leaves, every corner", fontsize=10)
+    axes.set_title("Error model on the extracted column and leaves, every corner", fontsize=10)
     axes.legend(fontsize=8, ncol=3)
     figure.tight_layout()
     figure.savefig(target, dpi=90)
@@ -87,7 +87,7 @@ def erase_plot(curves, points, target):
                       label=f"{corner}, erase deck {float(point['erase_ms']):.0f} ms")
     axes.set_xlabel("vtun (V)")
     axes.set_ylabel("erase time, 1.2 V to 0.85 V (ms)")
-    axes.set_title("Erase time from the model bench at each corner, extracted leaves\n"
+    axes.set_title("Erase time from the model bench at each corner, extracted column and leaves\n"
                    "Tunnelling constants from the literature (Lenzlinger and Snow), not measured", fontsize=10)
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8, ncol=2)
