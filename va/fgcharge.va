@@ -11,6 +11,13 @@ module fgcharge(fg, cg, chan, src, drn, vtun, qmon);
     parameter real alpha = 1.0 from (0:2];
     parameter real vinj = 0.25 from (0:inf);
 
+    // Newton's trial V_sd above vcrit moves on logarithmically, as SPICE limits
+    // a diode's junction (a write runs at about 2.95 V). Unlimited, a trial of
+    // 20 V at the comparator's trip gave each cell 1e16 A of injection, and the
+    // step never converged again. A limited iteration never counts as
+    // converged, so the limit moves no result.
+    parameter real vcrit = 3.5 from (0:inf);
+
     // Tunnelling: I_tun = area A E^2 exp(-B / E), E = (V_tun - V_fg) / t_ox, SI units.
     // A and B are from Lenzlinger and Snow, Fowler-Nordheim Tunneling into
     // Thermally Grown SiO2 (3.2 eV barrier, effective mass 0.42 m0):
@@ -50,7 +57,7 @@ module fgcharge(fg, cg, chan, src, drn, vtun, qmon);
 
         // injection
         ipos = 0.5 * (ichan + sqrt(ichan * ichan + ifloor * ifloor));
-        vsd = V(chan, drn);
+        vsd = $limit(V(chan, drn), "pnjlim", vinj, vcrit);
         iinj = beta * pow(ipos, alpha) * (limexp(vsd / vinj) - 1);
 
         // Electrons arrive on the gate, so conventional current leaves it for the drain
