@@ -2,6 +2,7 @@
 
 KIT ?= sky130
 CORNER ?= tt
+VTUN ?= 10
 CONFIG := signoff/alyinject.toml
 LIMITS := signoff/alyinject.limits.toml
 OPENVAF ?= openvaf
@@ -14,7 +15,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNERS := $(shell awk '/^\[\[corner\]\]/ { inside = 1; next } /^\[/ { inside = 0 } inside && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(LIMITS) 2>/dev/null)
 
 .DEFAULT_GOAL := all
-.PHONY: all va venv layout layout-plot crossings write erase-write bench unit test signoff plots clean kit-check corner-check
+.PHONY: all va venv layout layout-plot crossings write erase-write bench unit test signoff plots clean kit-check corner-check vtun-check
 
 all: va rtl venv layout
 
@@ -50,13 +51,17 @@ corner-check: kit-check
 	@test -n "$(CORNERS)" || { echo "make: no corner is defined in $(LIMITS)" >&2; exit 2; }
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "make: no corner '$(CORNER)'; the corners are: $(CORNERS)" >&2; exit 2;; esac
 
+vtun-check:
+	@echo "$(VTUN)" | grep -Eq '^[0-9]+(\.[0-9]+)?$$' || { echo "make: VTUN is the erase voltage in volts, not '$(VTUN)'" >&2; exit 2; }
+
 # One write of cells 2 and 5 at one corner, with its figures
 write: corner-check all
 	signoff sim $(CONFIG) program --corner $(CORNER) --samples 0
 
-# An erase, then a write of cell 5 from its erased level to 1.2 V, outside CI
-erase-write: corner-check all
-	signoff sim $(CONFIG) erase_write --corner $(CORNER)
+# An erase, then a write of cell 5 from its erased level to 1.2 V, outside CI:
+# make erase-write VTUN=10.5 CORNER=ss_cold erases at 10.5 V
+erase-write: corner-check vtun-check all
+	signoff sim $(CONFIG) erase_write --corner $(CORNER) --at vtun_erase=$(VTUN)
 
 # Any bench at one corner: make bench BENCH=loop_ac CORNER=ss_cold
 bench: corner-check all

@@ -1,6 +1,7 @@
 alyinject erase: cells 2 and 5 written to 0.9 V and 1.2 V, then erased at vtun = 10 V for 1 s
 
 .include erase_circuit.spice
+.csparam vtun_erase = 10
 
 .control
 .include erase_phases.spice

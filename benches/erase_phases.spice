@@ -53,16 +53,19 @@ set wr_vecnames
 let cgbus = v(xdut.cgbus)
 wrdata erase_write.txt cgbus inj_en sel2 sel5 stopped vdd
 
-* Erase: asleep, vtun at 10 V for 1 s with 10 us edges
+* Erase: asleep, vtun at vtun_erase (10 V in the erase bench) for 1 s with
+* 10 us edges
 .include erase_carry.spice
 let supply = v(vdd)
 let high = supply[0]
 set high = "$&high"
+let top = vtun_erase
+set top = "$&top"
 alter vpd pwl = [ 0 $high 1 $high ]
 alter vsel2 pwl = [ 0 0 1 0 ]
 alter vsel5 pwl = [ 0 0 1 0 ]
 alter vinj_en pwl = [ 0 0 1 0 ]
-alter vvtun pwl = [ 0 0 10u 0 20u 10 1.00002 10 1.00003 0 ]
+alter vvtun pwl = [ 0 0 10u 0 20u $top 1.00002 $top 1.00003 0 ]
 .include retention_hold.spice
 tran 1m 1.00005
 .include retention_release.spice

@@ -112,11 +112,15 @@ def figures(write, sleep, read, cells=(2, 5), timed=5):
 def rewrite_figures(waves, cell=5):
     """A write of the erased cell, armed from bench sources and ended by the stop latch."""
     write = measure_write(waves, cell, "12", flagged=False)
+    half = 0.5 * waves.at("vdd", waves.time[0])
+    disarm = waves.first("inj_en", half, False, write.arm, write.end)
+    duration = write.trip - write.arm
     return {
         "start_mv": 1e3 * waves.at("cgbus", write.arm + REWRITE_SETTLE),
         "error_12_mv": 1e3 * write.error,
         "stop_error_mv": 1e3 * abs(write.error),
-        "write_us": 1e6 * (write.trip - write.arm),
+        "write_us": 1e6 * duration,
+        "margin_pct": 100 * ((disarm - write.arm) / duration - 1),
         "ramp_v_per_ms": 1e-3 * write.ramp,
         "readback_mv": 1e3 * write.readback,
     }

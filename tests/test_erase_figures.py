@@ -150,6 +150,7 @@ def test_write_after_erase():
     assert found["write_us"] == pytest.approx(1e6 * duration, rel=1e-3)
     assert found["ramp_v_per_ms"] == pytest.approx(2.0, rel=0.01)
     assert found["start_mv"] == pytest.approx(662, abs=0.5)
+    assert found["margin_pct"] == pytest.approx(100 * ((400e-6 - 3.2e-6) / duration - 1), rel=1e-3)
 
 
 def test_write_after_erase_below_target():

@@ -22,3 +22,9 @@ def test_unknown_corner_stops():
     assert "no corner 'nocorner'" in done.stderr
     assert "tt ss_cold ff_hot" in done.stderr
 
+
+
+def test_erase_voltage_must_be_a_number():
+    done = make("erase-write", "VTUN=high")
+    assert done.returncode != 0
+    assert "VTUN is the erase voltage in volts, not 'high'" in done.stderr
