@@ -7,7 +7,7 @@ cd "$(dirname "$0")/.."
 config=sweeps/crossings.toml
 out=build/crossings
 corners="ss_hot ff_hot_low ff_cold_high ss_cold_rc_low ff_hot_rc_high"
-benches="${*:-ota_ac comparator_tran bias_start level_shifter_tran drain_switch_tran fgcell_ac loop_ac wake powerdown program erase}"
+benches="${*:-ota_ac comparator_tran bias_start level_shifter_tran drain_switch_tran fgcell_ac column_ac loop_ac wake powerdown program erase}"
 mkdir -p "$out"
 
 for bench in $benches; do
