@@ -671,11 +671,21 @@ met2 beside the cut and 0.085 um above and below it, as both decks allow.
 column_ac now names the cells' nets as the drawn column's extraction does
 (xcolumn.xcell2_fg), so it runs on the extracted column only: with
 ``--schematic`` its overlay lands on nets that the schematic doesn't have,
-and the operating point fails. The column's schematic has lost its wire
-estimates, and signoff/alyinject.toml does not yet take the column's
-layout, so until it does, the whole-circuit benches see eight extracted
-cells and the schematic compensation, without the wiring that the column
-adds round them (the cgbus riser, the compensation's plates and the sel
-lines under them). loop_ac on that netlist gives a phase margin of 66.4
-to 70.4 degrees over the corners and both temperatures (``signoff sim
-signoff/alyinject.toml loop_ac`` at each corner, commit 3216809).
+and the operating point fails. For the schematic figure we ran a scratch
+copy of the deck with the schematic's names (xcolumn.xcell2.fg) under
+``signoff sim ... --schematic`` on the same cell: 6.49, 6.05 and 6.37 fF at
+tt, ss_cold and ff_hot, so the drawn column's wiring is about 28 fF of the
+35 fF.
+
+Once signoff/alyinject.toml took the column's layout, the cgbus wiring that
+the column's extraction holds came in too: 346 fF, of which 292 fF is to
+vss (``signoff extract signoff/alyinject.toml column`` at commit ffb3142).
+Magic's tech file gives met4 over met3 84 aF/um2, so the units' 3125 um2
+of met4 over their met3 plates account for about 263 fF of it, and it adds
+to the 6.35 pF of the units. In silicon the capm plate, itself on cgbus,
+lies between the two metals, so we guess the extraction counts this
+capacitance high, but no run has shown that. The plan's
+250 fF budget for cgbus wire is therefore passed by the column alone, as
+extracted, and the macro's own wire comes on top. It costs the loop
+nothing that a run shows, because it is compensation capacitance, but the
+macro's drawing will have to report it against that budget.
