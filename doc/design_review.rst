@@ -8,8 +8,10 @@ from a review of the plan's later stages (the drawn core, the model and the
 logic flow), and cases 13 to 16 from a review of the first cut's netlists and
 waveforms. Cases 17 to 21 come from a review of the later plan, which moves
 the floating gate's charge into a bench overlay, adds the tunnelling erase,
-and draws the cell and the stop path. The table says how the design answers
-each case and which run shows it.
+and draws the cell and the stop path. Cases 22 to 26 come from a review of
+the plan's drawn column and macro. The table says how the design answers
+each case and which run shows it. Case 24's second half, the drawn macro
+itself, is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -231,3 +233,55 @@ each case and which run shows it.
      - lvs in signoff/drain_switch.toml and signoff/fgcell.toml, matched
        in the CI run of commit b5496e1; the planted fault mtun_well_on_vss
        is caught by the cell's lvs
+   * - 22
+     - The macro's schematic would still hold the stop path's well diodes,
+       which Magic does not extract, and the ideal well capacitors of the
+       cell and the column. LVS counts the kit diodes and refuses ideal
+       elements, so the drawn macro would fail LVS and with it every bench
+       that instantiates it.
+     - serious
+     - A drawn block's netlist holds only what Magic extracts. The column
+       lost its wire estimates and Cwell_vtun (the cell had lost Cwell),
+       and the level shifter's and drain switch's well diodes stand in the
+       benches beside the instance that holds the wells, with the drawn
+       area and perimeter. The top, still a schematic, keeps only estimates
+       of the wires between its blocks until it is drawn.
+     - lvs in signoff/column.toml and signoff/fgcell.toml; powerdown at
+       ff_hot with the diodes in the bench (202.8 nA, as before the move)
+   * - 23
+     - The erase bench carried each cell's charge through a name built in
+       a loop, which signoff does not rewrite for an extracted cell, so on
+       a drawn column or macro erase_time and erase_level would fail.
+     - serious
+     - Every probe and alter names a cell's nets literally, cell by cell,
+       as the drawn column's extraction does (xdut.xcolumn.xcell2_fg).
+     - erase at every corner on the drawn column
+   * - 24
+     - A second overlay with flat names for the macro's benches would reach
+       no net when the model pastes those decks onto its schematic top.
+     - serious
+     - One overlay for the benches that instantiate the macro, with the
+       drawn column's names. The benches built from blocks (loop_ac, wake
+       and the model's loop decks) place the column at the deck's top
+       level as Xcolumn with an overlay of their own. The model lists the
+       column and keeps its schematic top.
+     - model, loop_ac and wake at every corner on the drawn column
+   * - 25
+     - ``make signoff`` ran the configurations one after another, leaving
+       cores idle behind single-thread jobs, and with more configurations
+       CI would pass 30 minutes.
+     - serious
+     - The configurations run side by side, each one's wall time printed,
+       and the sequencer's flow is the first bench of its configuration.
+     - CI's wall time, serial and side by side, in the README
+   * - 26
+     - loop_ac carried the buses as typed-in capacitances, so a longer
+       srcbus would move no figure although C_s sets the loop's second
+       pole.
+     - minor
+     - The column is drawn and signed off alone with its own row on C_s
+       (column_source_cap, at most 40 fF), and loop_ac and wake simulate
+       the extracted column with only the 5 fF wire to the OTA and bias as
+       an estimate.
+     - column_ac at every corner (34.8, 33.8 and 34.9 fF); loop_ac on the
+       drawn column
