@@ -627,3 +627,181 @@ bench's, as it did on schematic cells (``signoff sim
 signoff/alyinject.toml model`` at each corner). In a write the switch sees
 only C_cg (1 - C_cg / C_T) and the wiring of cg, so the loop is not slowed
 by it.
+
+Timestep too small at the comparator's trip
+-------------------------------------------
+A ``make crossings`` run stopped the program bench with "Timestep too small"
+at ss_cold_rc_low, at the first write's trip (17.88 us, cgbus 0.05 mV above
+vtarg, stopped still low), and the write after an erase at 10.5 V, the
+datasheet's highest erase voltage, stopped the same way at ss_cold. On commit
+08397f3 the crossing ran to the end (``signoff sim sweeps/crossings.toml
+program --corner ss_cold_rc_low --samples 0``, stop error 0.169 mV). Its deck
+rerun by hand with the stop path's well junctions beside the macro instead of
+inside it ran through as well, and so did six reruns with a breakpoint added
+between 12 and 17.85 us, up to the first trip. We could not reproduce that
+case. The erase case stopped on every run. With the write's disarm moved out
+to 1060 us, ``signoff sim signoff/alyinject.toml erase_write --corner
+ss_cold --at vtun_erase=10.5`` stopped at 831.62 us of the write, with cgbus at 1.20003 V,
+comp at 0.28 V and stopped low. Its deck with a breakpoint added at 200, 500,
+800 or 825 us of the write stopped between 831.63 and 831.72 us. The last
+step was 6.25e-20 s, an eighth of ngspice's smallest step, so Newton's
+iteration had failed at every step length, and "singular matrix" warnings at
+xcell1.chan and drn came just before.
+
+To watch the iteration, we reran that deck with a copy of the overlay that
+prints every Newton trial (``$debug``) in which a cell's V_sd leaves -1 to
+4 V or its channel current passes 10 uA. For the step after 831.619 us, one
+trial put cell 5's V_sd at -12.3 V and the next put every unselected cell's
+at 20.1 V. There exp(V_sd / V_inj) is past e^69, where OpenVAF's limexp turns
+linear at 1e30, and each cell got about 1e16 A of injection into its gate.
+Two trials later the nodes stood at 1e13 V with 1e48 A of injection. ngspice
+starts each retry, at an eighth of the step, from the last trial, so not even
+a 5e-19 s step converged again. The cause is the injection law, which had no
+limit on how far one Newton trial may move it. At the trip the latch, the
+level shifter and the drain switch all change state within one step, and
+Newton's first trials land volts away from the answer.
+
+V_sd now enters the injection law through ``$limit`` with SPICE's junction
+limit (pnjlim, with V_inj as its thermal voltage and 3.5 V as its critical
+voltage), so a trial above 3.5 V moves only logarithmically from the one
+before. A write runs near 2.95 V, and ngspice takes no limited iteration as
+converged, so no converged point moves, and the model stays continuous-time.
+On the same deck the trials then stayed within 4.2 V and 68 uA and the write
+ran through its trip. The four decks with breakpoints ran through as well,
+where the old overlay had stopped in all five. The program bench at tt gave
++0.14466 and +0.14461 mV for its two writes before and after
+(``signoff sim signoff/alyinject.toml program --corner tt``), the same to
+every printed digit, and the erase bench at tt gave 518.50 ms and 696.19 mV
+both times. The crossing ss_cold_rc_low's stop error moved by 0.02 uV.
+
+The failing deck showed the ringing that was seen with the abort, but over
+the whole write. Every cell's sense current, cell 5's gate and the level
+shifter's drive alternate at every 50 ns step (cell 1's sense current by
+2.1 nA, cell 5's gate by 0.4 uV, drive by 7 uV) from the arm at 3.2 us to the
+end, at the same amplitude. This is the trapezoidal rule's undamped mode on
+stiff nodes, started by the drain's step at arm, and no source edge after arm
+resets the integration order. It did not cause the abort, since the limited
+overlay runs through with the same ringing. The step sequence does decide
+where Newton's first trials land. As experiments only, the old overlay also
+ran through the same write with nothing changed but a breakpoint at 831.5 us,
+with gear integration, or with 10 ns steps in the write. With 10 ns steps the
+old and the limited overlay gave the same stop error to six digits
+(0.103289 mV). Our guess for the crossing's abort, which we could not
+reproduce, is the same unlimited trial.
+
+The erase-write timeline
+------------------------
+The erase-write deck disarmed its write at 400 us, while the write after a
+10 V erase takes 462 us at ss_cold and the write after 10.5 V takes 828 us.
+The erase voltage is now the deck's parameter vtun_erase, 10 V unless a run
+sets it (``make erase-write VTUN=10.5 CORNER=ss_cold`` passes it with
+``--at``), and the write is disarmed at 1090 us, 31 % past the slowest write,
+as the program bench leaves 30 %. ``measure/erase.py --rewrite`` now prints
+that margin.
+
+The write also steps at 10 ns instead of 50 ns. At 50 ns the whole trip fell
+inside one step and the stop error depended on where the steps fell. After
+10.5 V at tt it read 0.155 mV on the old overlay and 0.090 mV on the limited
+one, where 5 ns steps give 0.1796 mV with either overlay and 10 ns steps
+0.1803 mV. At ss_cold the four decks with breakpoints read 0.063 to 0.098 mV,
+against 0.1106 mV at 5 ns and 0.1033 mV at 10 ns. The program bench resolves
+its trips at 50 ns: its tt deck at 5 ns gave +0.14474 and +0.14465 mV. Its
+sequencer's clock puts a source edge into every 50 ns, and a bench source
+with the same edges, added to the erase-write deck after 10.5 V at tt as an
+experiment, gave 0.1790 mV at 50 ns, at more than twice the CPU time of 10 ns
+steps. The 10 ns step costs the erase-write run 348 s of CPU at ss_cold after
+10.5 V (``/usr/bin/time make erase-write VTUN=10.5 CORNER=ss_cold``, against
+97 s at 50 ns), and 325 to 406 s at the other five settings.
+
+The write after each erase, from ``make erase-write VTUN=V CORNER=C`` at
+commit 2a99c88 on extracted leaves. The start is V_cg 1 us after arm, and the
+margin is how much longer the time from arm to disarm is than the write.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Erase, corner
+     - Start (mV)
+     - Write (us)
+     - Margin (%)
+     - Ramp (V/ms)
+     - Stop error (mV)
+   * - 10.5 V, ss_cold
+     - 161.9
+     - 828.5
+     - 31
+     - 1.26
+     - +0.103
+   * - 10.5 V, tt
+     - 250.1
+     - 496.9
+     - 119
+     - 1.92
+     - +0.180
+   * - 10.5 V, ff_hot
+     - 355.3
+     - 265.4
+     - 309
+     - 3.20
+     - +0.274
+   * - 10 V, ss_cold
+     - 619.4
+     - 461.9
+     - 135
+     - 1.26
+     - +0.116
+   * - 10 V, tt
+     - 698.1
+     - 262.3
+     - 314
+     - 1.92
+     - +0.196
+   * - 10 V, ff_hot
+     - 785.3
+     - 130.4
+     - 733
+     - 3.20
+     - +0.292
+
+Program and erase at the crossed corners
+----------------------------------------
+sweeps/crossings.toml now carries the erase bench, and ``sweeps/crossings.sh
+program erase`` ran both benches at every crossing at commit 2a99c88 on
+extracted leaves. Every program run wrote both cells with done and no
+timeout, and no run stopped. The stop error is the worse of the two writes.
+The level after the erase, cell 2 written to 0.9 V and cell 5 to 1.2 V, is
+where a write after it starts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Stop error (mV)
+     - Ramp (V/ms)
+     - Erase time (ms)
+     - Level after erase, cell 2 / 5 (mV)
+   * - ss, 1.62 V, 85 C, R and C high
+     - 0.153
+     - 1.66
+     - 607.7
+     - 638.3 / 736.2
+   * - ff, 1.62 V, 85 C, R and C low
+     - 0.205
+     - 3.05
+     - 733.7
+     - 671.7 / 781.4
+   * - ff, 1.98 V, -20 C, R and C low
+     - 0.142
+     - 2.34
+     - 467.7
+     - 586.8 / 669.2
+   * - ss, 1.62 V, -20 C, R and C low
+     - 0.169
+     - 2.80
+     - 358.0
+     - 528.3 / 596.4
+   * - ff, 1.98 V, 85 C, R and C high
+     - 0.128
+     - 1.37
+     - 797.0
+     - 685.1 / 800.4
