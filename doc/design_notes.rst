@@ -672,7 +672,10 @@ where the old overlay had stopped in all five. The program bench at tt gave
 +0.14466 and +0.14461 mV for its two writes before and after
 (``signoff sim signoff/alyinject.toml program --corner tt``), the same to
 every printed digit, and the erase bench at tt gave 518.50 ms and 696.19 mV
-both times. The crossing ss_cold_rc_low's stop error moved by 0.02 uV.
+both times. The crossing ss_cold_rc_low's stop error moved by 0.02 uV. With
+the limit, the program bench's 20 mismatch samples at tt all ran to the end
+(sigma 0.597 mV for the 1.2 V write, ``--samples 20``), and the model bench
+at tt gave an agreement of 0.033 mV and a predicted stop error of 0.178 mV.
 
 The failing deck showed the ringing that was seen with the abort, but over
 the whole write. Every cell's sense current, cell 5's gate and the level
