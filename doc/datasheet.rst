@@ -6,10 +6,11 @@ then sleeps. A write ramps the selected cell's control gate at about 2 V/ms,
 under feedback that holds its injection transistor's source still, and stops
 when the control gate reaches vtarg. An erase by Fowler-Nordheim tunnelling
 takes charge off all eight cells at once, so a column can be written again.
-In this release all six leaf blocks are drawn (the OTA, comparator, bias,
-level shifter, drain switch and floating-gate cell), and every whole-circuit
-figure below comes from their extracted layouts, joined by the column and the
-top, which are still schematic levels with estimated bus loads. The floating gates'
+In this release the six leaf blocks (the OTA, comparator, bias, level
+shifter, drain switch and floating-gate cell) and the column of eight cells
+are drawn, and every whole-circuit figure below comes from their extracted
+layouts, joined by the top, which is still a schematic level with estimates
+of the wires between its blocks. The floating gates'
 charge is a bench overlay (va/fgcharge.va) on the cells' labelled nets, so
 the netlists hold the kit's devices only. A Python model (model/) predicts
 the stop error over the whole target range and the erase time from the
@@ -213,8 +214,17 @@ Rules of use:
 
 - Erase only with the macro asleep and the erase input high for the whole
   time vtun is above 0 V. The benches never erase with a cell selected.
+- Keep vdd on and vcg_read at its read level for the whole erase. Asleep,
+  every control gate sits on vcg_read through its cell's switches, which
+  vdd drives, so vcg_read sets the floating gates' level and with it the
+  field across Mtun's oxide. A lower vcg_read erases faster and deeper. The
+  benches hold it at 1.5 V.
 - vtun must stay at or below 10.5 V, the rating of the g5v0d10v5 junctions.
-  Below 9.5 V the erase slows sharply (the curve below).
+  Below 9.5 V the erase slows sharply (the curve below). The deepest
+  allowed erase, 1 s at 10.5 V, leaves a cell written to 1.2 V at 155 mV of
+  V_cg at ss_cold, and its next write to 1.2 V then takes 848 us, well
+  inside the sequencer's 6.55 ms timeout (the table at the end of this
+  section).
 - An erase wears the tunnelling oxide. No endurance or retention after
   cycling has been simulated, and the model has no such term.
 - Every erase figure rests on the tunnelling constants of Lenzlinger and
@@ -231,7 +241,7 @@ sleep from bench sources, steps vtun to 10 V through 1 kohm for 1 s and reads
 both cells again. The level lost is the change of the readback, and the
 erase time follows cell 5's net-charge monitor, scaled by that loss. The
 figures below are from the same CI run as the performance table, on the
-extracted leaves.
+extracted column and leaves.
 
 .. list-table::
    :header-rows: 1
@@ -243,29 +253,29 @@ extracted leaves.
      - ff_hot
    * - Erase time at 10 V, cell 5 from 1.2 V to 0.85 V (ms)
      - 1000
-     - 519
-     - 387
-     - 736
+     - 509
+     - 379
+     - 722
    * - Level after 1 s at 10 V, cell 2 / cell 5 (mV)
      - 860
-     - 608 / 696
-     - 546 / 618
-     - 672 / 782
+     - 604 / 692
+     - 541 / 612
+     - 669 / 777
    * - Level lost, cell 2 / cell 5 (mV)
      -
-     - 292 / 504
-     - 354 / 582
-     - 228 / 418
+     - 296 / 508
+     - 359 / 587
+     - 232 / 423
    * - Erase time at 10 V from the model (ms), and its difference from the bench
      -
-     - 517, -0.35 %
-     - 386, -0.27 %
-     - 733, -0.45 %
+     - 508, -0.30 %
+     - 378, -0.23 %
+     - 719, -0.37 %
    * - Floating gate of a 1.2 V cell asleep at vtun = 10 V, model's block run (V)
      -
-     - -0.068
-     - -0.196
-     - +0.077
+     - -0.073
+     - -0.202
+     - +0.071
    * - Field across Mtun's oxide at the start, model's block run (MV/cm)
      -
      - 8.57
@@ -275,10 +285,10 @@ extracted leaves.
      -
      - 444
      - 496
-     - 395
+     - 396
 
 The budgets are the design's own, not the specification's. A cell written
-high falls further than one written low (504 mV against 292 mV at tt), so an erase
+high falls further than one written low (508 mV against 296 mV at tt), so an erase
 also brings the cells closer together. The model (model/erase.py)
 integrates dQ/dt = I_tun(V_tun - V_fg(Q)) with V_fg(Q) = V_fg0 + Q / C_T from
 a short run of the loop and the cell at the same corner, which presets a
@@ -290,27 +300,76 @@ against vtun:
    :alt: erase time against vtun from 9.5 to 10.5 V at each corner, with the erase bench's point at 10 V
 
 A write after an erase starts far below its target. ``make erase-write``
-writes cell 5 to 1.2 V, erases the column for 1 s at 10 V, and writes cell 5
-to 1.2 V again with the loop armed from bench sources and the stop latch
-ending the write: at tt the write started at 698 mV, took 262 us at
-1.92 V/ms, and stopped 0.15 mV above the target, as the program bench's
-1.2 V write does (``make erase-write`` at commit b5496e1, extracted leaves).
+writes cell 5 to 1.2 V, erases the column for 1 s at 10 V (or at the
+voltage that ``VTUN=10.5`` gives), and writes cell 5 to 1.2 V again with
+the loop armed from bench sources and the stop latch ending the write. The
+write is disarmed 1127 us after arm, 33 % more than the slowest write, the
+one after 10.5 V at ss_cold. The write steps at 10 ns, so that its trip
+falls on several steps. Each case took 290 to 366 s of CPU. Figures from
+``make erase-write`` at commit 05ed07e, extracted column and leaves:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Erase at
+     - Corner
+     - V_cg at the start (mV)
+     - Write to 1.2 V (us)
+     - Ramp (V/ms)
+     - Stop error (mV)
+   * - 10 V
+     - tt
+     - 693
+     - 268
+     - 1.90
+     - +0.195
+   * - 10 V
+     - ss_cold
+     - 613
+     - 474
+     - 1.24
+     - +0.119
+   * - 10 V
+     - ff_hot
+     - 781
+     - 133
+     - 3.17
+     - +0.292
+   * - 10.5 V
+     - tt
+     - 245
+     - 505
+     - 1.90
+     - +0.180
+   * - 10.5 V
+     - ss_cold
+     - 155
+     - 848
+     - 1.24
+     - +0.101
+   * - 10.5 V
+     - ff_hot
+     - 349
+     - 270
+     - 3.17
+     - +0.282
 
 Performance
 -----------
 
-From ``.ci/run`` on a clean clone of commit b5496e1 with an empty HOME, which
+From ``.ci/run`` on a clean clone of commit cf079d6 with an empty HOME, which
 ran ``signoff run`` on each configuration. Each of signoff/alyinject.toml,
-ota.toml, comparator.toml, bias.toml, level_shifter.toml, drain_switch.toml
-and fgcell.toml ended SIGNOFF PASS, with nothing on the pending list. The
-erase rows and the rows of the level shifter, drain switch and cell are
-budgets of the design, not limits of the specification. Corners: tt (1.8 V,
-27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high), ff_hot
-(1.98 V, 85 C, low), vneg = -2.5 V. "Extracted leaves" is the whole circuit
-with all six leaves from their layouts (capacitance only), joined by the
-column and the top, which are still schematic levels with the column's
-estimated bus loads. A block named as extracted was simulated alone from its
-layout. "Model" is the error model on block figures that the model bench
+ota.toml, comparator.toml, bias.toml, level_shifter.toml, drain_switch.toml,
+fgcell.toml and column.toml ended SIGNOFF PASS, with nothing on the pending
+list. The erase rows and the rows of the level shifter, drain switch, cell
+and column are budgets of the design, not limits of the specification.
+Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors
+high), ff_hot (1.98 V, 85 C, low), vneg = -2.5 V. "Extracted column and
+leaves" is the whole circuit with the column and the other five leaves from
+their layouts (capacitance only), joined by the top, which is still a
+schematic level with estimates of the wires between its blocks. A block
+named as extracted was simulated alone from its layout. "Model" is the
+error model on block figures that the model bench
 simulated at that corner. The OTA's own bench feeds it a 7 uA bias, the low
 end of what the bias block gives. Stretch rows are printed and gate nothing.
 
@@ -329,70 +388,70 @@ end of what the bias block gives. Stretch rows are printed and gate nothing.
      - 0.14
      - 0.10
      - 0.19
-     - extracted leaves
+     - extracted column and leaves
      - program
    * - Signed stop error, 0.9 V / 1.2 V write (mV)
      -
      - +0.14 / +0.14
      - +0.09 / +0.10
      - +0.19 / +0.19
-     - extracted leaves
+     - extracted column and leaves
      - program
    * - Stop-error sigma, 1.2 V write, 20 mismatch samples (mV)
      - 1.2
      - 0.60
      -
      -
-     - extracted leaves
+     - extracted column and leaves
      - program
    * - Stop error at 5 V/ms, worst of both writes (mV)
      - 3 (stretch)
      - 0.33
      - 0.37
      - 0.28
-     - extracted leaves
+     - extracted column and leaves
      - program_fast
    * - Ramp, program / program_fast (V/ms)
      -
-     - 1.92 / 5.00
-     - 1.26 / 4.99
-     - 3.20 / 5.00
-     - extracted leaves
+     - 1.90 / 5.00
+     - 1.24 / 4.99
+     - 3.17 / 5.00
+     - extracted column and leaves
      - program, program_fast
    * - Readback offset, drain parked (mV)
      -
-     - -20.5
+     - -20.6
      - -17.7
-     - -25.1
-     - extracted leaves
+     - -25.2
+     - extracted column and leaves
      - program
    * - Active current, both rails (uA)
      - 700 at tt
      - 247
      - 170
      - 372
-     - extracted leaves
+     - extracted column and leaves
      - program
    * - Writes ended by done / timeouts
      -
      - 2 / 0
      - 2 / 0
      - 2 / 0
-     - extracted leaves
+     - extracted column and leaves
      - program
    * - Loop phase margin at -20 / 85 C (deg)
      - 55
-     - 64.7 / 66.3
-     - 63.6 / 66.0
-     - 65.0 / 65.4
-     - extracted leaves
+     - 68.1 / 69.6
+     - 65.7 / 68.4
+     - 68.6 / 69.0
+     - extracted column and leaves
      - loop_ac
    * - Loop crossover at -20 / 85 C (MHz)
      -
-     - 10.8 / 10.7
-     - 8.7 / 8.8
-     - 13.5 / 13.5
-     - extracted leaves
+     - 10.9 / 10.8
+     - 8.9 / 9.0
+     - 13.6 / 13.6
+     - extracted column and leaves
      - loop_ac
    * - OTA unity-gain bandwidth into 2 pF at -20 / 85 C (MHz)
      - 25
@@ -406,14 +465,14 @@ end of what the bias block gives. Stretch rows are printed and gate nothing.
      - 0.92
      - 0.56
      - 1.11
-     - extracted leaves
+     - extracted column and leaves
      - wake
    * - Bias start-up to 95 %, in the macro (us)
      - 2
      - 0.018
      - 0.026
      - 0.015
-     - extracted leaves
+     - extracted column and leaves
      - wake
    * - Bias start-up to 95 %, bias alone (us)
      - 2
@@ -434,7 +493,7 @@ end of what the bias block gives. Stretch rows are printed and gate nothing.
      -
      -
      - 203
-     - extracted leaves
+     - extracted column and leaves
      - powerdown
    * - Level shifter, comp to drive_b at -20 / 85 C (ns)
      - 10 (budget)
@@ -457,12 +516,19 @@ end of what the bias block gives. Stretch rows are printed and gate nothing.
      - 0.950
      - extracted block
      - fgcell_ac
+   * - Column's capacitance at srcbus, cell 2 at write bias (fF)
+     - 40 (budget)
+     - 34.8
+     - 33.8
+     - 34.9
+     - extracted block
+     - column_ac
    * - Model against transistors, worst of both targets (mV)
      - 0.5
      - 0.03
      - 0.03
      - 0.05
-     - model, extracted leaves
+     - model, extracted column and leaves
      - model
    * - Predicted stop error, worst over 0.9 to 1.2 V (mV)
      - 1.5 at tt, 3 at every corner
@@ -473,28 +539,29 @@ end of what the bias block gives. Stretch rows are printed and gate nothing.
      - model
    * - Repeatability sigma, worst over 0.9 to 1.2 V (uV, an estimate)
      - 340 (stretch)
-     - 246
-     - 231
-     - 282
+     - 243
+     - 228
+     - 279
      - model
      - model
    * - Erase time at vtun = 10 V, cell 5 from 1.2 V to 0.85 V (ms)
      - 1000 (budget)
-     - 519
-     - 387
-     - 736
-     - extracted leaves
+     - 509
+     - 379
+     - 722
+     - extracted column and leaves
      - erase
    * - Level after 1 s at 10 V, cell 2 / cell 5 (mV)
      - 860 (budget)
-     - 608 / 696
-     - 546 / 618
-     - 672 / 782
-     - extracted leaves
+     - 604 / 692
+     - 541 / 612
+     - 669 / 777
+     - extracted column and leaves
      - erase
 
 The programming loop, broken at the OTA output with the drain on vneg
-(loop_ac at tt and 27 C, extracted leaves, from ``make plots``):
+(loop_ac at tt and 27 C, extracted column and leaves, from ``make plots`` at
+commit cf079d6):
 
 .. image:: figures/loop_gain_tt.png
    :alt: loop gain and phase of the programming loop at tt
@@ -569,62 +636,62 @@ The bench also runs the program deck itself and compares.
      - -0.009 / +0.001
      - +0.029 / +0.029
    * - Comparator delay at the write's ramp, 0.9 / 1.2 V (ns)
-     - 62.8 / 62.5
-     - 75.8 / 74.7
-     - 50.7 / 50.5
+     - 62.9 / 62.5
+     - 75.8 / 74.6
+     - 50.8 / 50.5
    * - Comparator delay at 5 V/ms, 0.9 / 1.2 V (ns)
      - 58.3 / 58.1
      - 69.3 / 68.7
      - 48.4 / 48.2
    * - Stop path, as charge after comp rises (ns)
-     - 3.3
-     - 4.3
-     - 3.0
+     - 3.4
+     - 4.4
+     - 3.1
    * - OTA gain, cgbus at 0.9 / 1.2 V (dB)
      - 61.4 / 62.7
      - 63.1 / 63.6
      - 58.2 / 60.3
    * - Loop crossover (MHz)
-     - 10.8
-     - 8.7
-     - 13.5
+     - 10.9
+     - 8.9
+     - 13.6
    * - C_cg (fF) and C_cg / C_T, on the drawn cell
      - 419 and 0.959
-     - 471 and 0.966
-     - 370 and 0.951
+     - 472 and 0.966
+     - 371 and 0.951
    * - Injection current (nA)
-     - 0.806
-     - 0.594
-     - 1.187
+     - 0.798
+     - 0.585
+     - 1.175
    * - Ramp, model / program bench (V/ms)
-     - 1.921 / 1.921
-     - 1.260 / 1.259
-     - 3.202 / 3.205
+     - 1.901 / 1.900
+     - 1.239 / 1.238
+     - 3.168 / 3.168
    * - Stop error, 0.9 V, model / transistors (mV)
-     - +0.178 / +0.145
-     - +0.115 / +0.089
-     - +0.239 / +0.192
+     - +0.176 / +0.143
+     - +0.113 / +0.088
+     - +0.237 / +0.190
    * - Stop error, 1.2 V, model / transistors (mV)
-     - +0.178 / +0.145
-     - +0.123 / +0.098
-     - +0.238 / +0.191
+     - +0.176 / +0.143
+     - +0.121 / +0.097
+     - +0.236 / +0.189
    * - Stop error at 5 V/ms, 0.9 / 1.2 V, model (mV)
      - +0.405 / +0.404
-     - +0.451 / +0.457
+     - +0.449 / +0.456
      - +0.345 / +0.344
    * - Comparator input noise, 0.9 / 1.2 V (uV rms)
      - 21.8 / 21.4
      - 22.7 / 21.5
      - 24.9 / 24.6
    * - V_cg noise of the closed loop (uV rms)
-     - 245
-     - 230
-     - 281
+     - 242
+     - 227
+     - 278
 
 The transistor values in this table come from the program deck that the
 model bench runs itself, and equal the program bench's own. The model is
 high by 0.03 to 0.05 mV at every corner, well within the 0.5 mV of the
-specification. Between 0.023 and 0.038 mV of it is the loop's lag
+specification. Between 0.022 and 0.037 mV of it is the loop's lag
 S / (2 pi f_c), which the model adds as written charge while the bench's
 definition of the stop error leaves it out, because the bench refers the
 charge to V_cg as V_cg is during the ramp. At 5 V/ms the model
@@ -639,12 +706,12 @@ estimates from ``.noise``, because ngspice's devices make no noise in a
 transient, integrated from 100 Hz (about the time between two writes of a
 cell) to the comparator's whole band and to the loop's crossover. The loop
 term dominates. At tt its largest parts are the iprog source in the bias
-block (XMP4, 120 uV), the injection transistor itself (97 uV), the vsref
-divider's diode (XMN3, 75 uV) and each of the three fingers of the OTA's
-output-side folding sink (XMN2, 43 uV each). The names are the schematic's,
+block (XMP4, 122 uV), the injection transistor itself (96 uV), the vsref
+divider's diode (XMN3, 73 uV) and each of the three fingers of the OTA's
+output-side folding sink (XMN2, 42 uV each). The names are the schematic's,
 matched to the extracted devices by their nets. The fully-on g5v0d10v5 nFETs of the drain switch have negative
 thermal noise in the kit's model and are left out. The loop run keeps the
-stored charge of loop_ac, so cgbus sits at 1.07, 0.97 and 1.18 V at the
+stored charge of loop_ac, so cgbus sits at 1.06, 0.96 and 1.18 V at the
 three corners.
 
 .. image:: figures/model_stop_error.png
@@ -658,7 +725,7 @@ vcg_read and vread are references that must not follow vdd. At vcg_read =
 1.5 V and vread = 0.55 V both targets read in subthreshold at every corner.
 Each read current changes by about -1.5 to -2.2 % for each mV of vcg_read,
 which is the read sensitivity measured in the program bench. For example, a
-cell written to 1.2 V reads 5.5 nA at tt, and 10 mV of error on vcg_read
+cell written to 1.2 V reads 5.9 nA at tt, and 10 mV of error on vcg_read
 moves that by about 17 %. A read takes the current of Mread (w 0.5, l 4) with
 its source on vread and its drain held at 0 V by the reader.
 
@@ -674,32 +741,32 @@ its source on vread and its drain held at 0 V by the reader.
      - Bench
    * - Read current, 0.9 V / 1.2 V cell (nA)
      -
-     - 0.0149 / 5.52
-     - 0.0031 / 3.07
-     - 0.0711 / 9.64
-     - extracted leaves
+     - 0.0161 / 5.88
+     - 0.0035 / 3.38
+     - 0.0765 / 10.20
+     - extracted column and leaves
      - program
    * - Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read)
      -
-     - -2.11 / -1.70
-     - -2.21 / -1.93
-     - -1.75 / -1.44
-     - extracted leaves
+     - -2.12 / -1.69
+     - -2.27 / -1.92
+     - -1.76 / -1.43
+     - extracted column and leaves
      - program
    * - Charge added to cell 2 by the write of cell 5 (mV)
      -
-     - 0.0000
-     - 0.0000
      - 0.0002
-     - extracted leaves
+     - 0.0000
+     - 0.0012
+     - extracted column and leaves
      - program
 
 The read curve comes from the read_curve bench, which writes cell 2 to
 0.9 V and cell 5 to 1.2 V without a ramp (their charge preset so that V_cg
 sits exactly at the target at injection bias), puts the macro to sleep and
-sweeps vcg_read from 1.30 to 1.55 V over 1 ms. At 1.5 V it reads 0.0151 and
-5.50 nA at tt, within 1.4 % and 0.3 % of the program bench's reads
-(``make plots`` at commit e9c8fb2, extracted leaves):
+sweeps vcg_read from 1.30 to 1.55 V over 1 ms. At 1.5 V it reads 0.0164 and
+5.86 nA at tt, within 1.6 % and 0.3 % of the program bench's reads
+(``make plots`` at commit cf079d6, extracted column and leaves):
 
 .. image:: figures/read_curve_tt.png
    :alt: read current of the 0.9 V and 1.2 V cells against vcg_read at tt
@@ -707,10 +774,10 @@ sweeps vcg_read from 1.30 to 1.55 V over 1 ms. At 1.5 V it reads 0.0151 and
 Area
 ----
 
-Every leaf is drawn, and each passes DRC (KLayout's deck and Magic's full
-rules) and matches its schematic in LVS, alone, in its own configuration.
-The column and the top are still schematic levels, so the macro's own area
-is not known yet. Areas as ``signoff run`` measured them on commit b5496e1:
+Every leaf and the column are drawn, and each passes DRC (KLayout's deck
+and Magic's full rules) and matches its schematic in LVS, alone, in its own
+configuration. The top is still a schematic level, so the macro's own area
+is not known yet. Areas as ``signoff run`` measured them on commit 05ed07e:
 
 .. list-table::
    :header-rows: 1
@@ -734,8 +801,11 @@ is not known yet. Areas as ``signoff run`` measured them on commit b5496e1:
      - 196
      - 11.47 x 17.08
    * - floating-gate cell (pitch 15.5 um)
-     - 274
-     - 15.50 x 17.70
+     - 305
+     - 15.50 x 19.70
+   * - column: eight cells and five compensation units
+     - 6070
+     - 131.28 x 46.24
 
 .. image:: figures/leaves_layout.png
    :alt: The six drawn leaves, from left to right the OTA, comparator, bias, level shifter, drain switch and cell
@@ -753,16 +823,29 @@ and 33.2 um in the drain switch).
 The cell places the switches and select inverter along its bottom edge under
 the buses, Minj and Mread side by side above them, and Mtun at the top edge
 in an n-well on vtun that runs across the cell, so eight cells placed at the
-15.5 um pitch share one tunnelling well. The 14 x 14 um MIM covers the cell.
-Its top plate is the floating gate, reached from the three gates by one
-stack of met1, met2 and met3 up to met4. srcbus runs 0.14 um wide with
-0.7 um of space on either side, because its capacitance sets the loop's
-second pole.
+15.5 um pitch share one tunnelling well. The 14 x 14 um MIM covers the cell
+above the buses. Its top plate is the floating gate, reached from the three
+gates by one stack of met1, met2 and met3 up to met4. srcbus runs 0.14 um
+wide with 0.7 um of space on either side, and the MIM's plate stays 0.68 um
+clear of it, because its capacitance sets the loop's second pole.
+
+The column places the eight cells at their pitch and the five 25 x 25 um
+compensation units in a row below them on one met3 sheet on vss, with
+cgbus taken up to the units' met4 plates at the column's end. The eight
+Mtun share one n-well on vtun, 124 x 3.36 um, with 2 um to every other
+well. It reaches the column's left and right edges and stops 1.19 um below
+its top, so the macro keeps 2 um clear there. The column's own row holds
+its capacitance at srcbus, the loop's source node, at 40 fF: it reads
+34.81, 33.76 and 34.89 fF at tt, ss_cold and ff_hot on the extracted
+column, against 6.49, 6.05 and 6.37 fF on its schematic.
+
+.. image:: figures/column_layout.png
+   :alt: The drawn column: eight cells in a row above five compensation units
 
 The floating gate has no diffusion that could carry an antenna diode, so its
 metal must stay within the kit's antenna ratios to its 8 um2 of gate (Minj,
 Mread and Mtun). signoff does not check antennas. The ratios below are
-measured on the built GDS of the cell, each layer's area or sidewall area
+measured on the built GDS of the cell at commit 05ed07e, each layer's area or sidewall area
 (perimeter times the layer's thickness in Magic's tech file) over the gate
 area, against the partial-model limits of the antenna section of Magic's
 sky130A tech file. The largest against its limit is the MIM's via3, 0.98
@@ -784,7 +867,7 @@ against 6.
      - 0.18
      - 75
    * - met1 / met2 / met3 (sidewall)
-     - 1.67 / 0.45 / 0.25
+     - 1.67 / 0.63 / 0.25
      - 400
    * - via3 on the MIM (surface)
      - 0.98

@@ -963,3 +963,17 @@ and park delays are at most 1.37 and 1.05 ns.
      - 1.36
      - 785.5
      - 682.5 / 797.1
+
+CI side by side
+---------------
+``make signoff`` now starts every configuration at once and prints each
+one's verdict and wall time at the end, and the sequencer's flow is the
+first bench of signoff/alyinject.toml. On a clean clone of commit cf079d6
+with an empty HOME, ``.ci/run`` took 925 s: alyinject 887 s, comparator
+99 s and the other six 26 to 38 s each. The same code with the serial loop
+put back into the clone's Makefile (commit 05ed07e) took 881 s, with the
+same figures. Running side by side did not shorten CI, against the plan's
+expectation: alyinject alone is the long pole, and its spec check took
+724 s beside the other configurations against 578 s alone, so the others
+took their CPU from it rather than from idle cores. Both runs stay well
+under 30 minutes.

@@ -16,13 +16,19 @@ An erase takes charge off all eight cells at once by Fowler-Nordheim tunnelling.
 carries a small pFET capacitor (Mtun) on its floating gate, with its well on the vtun pin. With
 the macro asleep and the sequencer's erase input high, the host holds vtun at 10 V for 1 s, and
 every written level falls below 0.86 V, so each cell can be written again from below its lowest
-target.
+target. vdd must stay on and vcg_read at its read level (1.5 V in the benches) through the erase,
+because every sleeping control gate sits on vcg_read, which sets the floating gates' level and with it
+the field across the tunnelling oxide. The deepest allowed erase, 1 s at 10.5 V, leaves a cell
+written to 1.2 V at 155 mV at ss_cold, and the write back to 1.2 V then takes 848 us, well inside
+the sequencer's timeout (`make erase-write VTUN=10.5`, doc/datasheet.rst, Erase).
 
 The netlists in spice/ hold the kit's devices only. The charge that moves on and off each
 floating gate has no kit device, so every bench adds it as an overlay: a Verilog-A model for
-each cell (va/fgcharge.va), placed by benches/overlay.spice on the nets that the cell labels
-(fg, cg, chan and src). It reads the injection transistor's channel current across a 100 ohm
-probe resistor in the cell, and its charge monitors (qmon0 to qmon7) are bench nodes.
+each cell (va/fgcharge.va), placed on the nets that the cell labels (fg, cg, chan and src) by
+benches/overlay.spice in the benches that instantiate the macro, and by
+benches/overlay_column.spice in those built from the blocks. Both name the nets as the drawn
+column's extraction does (xcell2_fg). It reads the injection transistor's channel current across
+a 100 ohm probe resistor in the cell, and its charge monitors (qmon0 to qmon7) are bench nodes.
 
 ```
  vtarg ----------------------------------------+
@@ -38,54 +44,57 @@ probe resistor in the cell, and its charge monitors (qmon0 to qmon7) are bench n
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit b5496e1 with an empty HOME, which ran
-`signoff run` on each configuration in signoff/. signoff/alyinject.toml and the six block configurations
-(ota, comparator, bias, level_shifter, drain_switch and fgcell) each ended SIGNOFF PASS, with nothing on
-the pending list, and all six planted faults were caught. The corners are tt (1.8 V, 27 C), ss_cold
-(1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low), with vneg = -2.5 V. The
-sigma rows run at tt only, the power-down row at ff_hot only, as the specification names them. Stretch
-rows are printed and gate nothing. The erase rows and the rows of the level shifter, drain switch and
-cell are budgets of the design, held in their configurations, not limits of the specification.
+Every figure below is from `.ci/run` on a clean clone of commit cf079d6 with an empty HOME, which ran
+`signoff run` on each configuration in signoff/, side by side. signoff/alyinject.toml and the seven block
+configurations (ota, comparator, bias, level_shifter, drain_switch, fgcell and column) each ended SIGNOFF
+PASS, with nothing on the pending list, and all seven planted faults were caught. The corners are tt
+(1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low), with
+vneg = -2.5 V. The sigma rows run at tt only, the power-down row at ff_hot only, as the specification names
+them. Stretch rows are printed and gate nothing. The erase rows and the rows of the level shifter, drain
+switch, cell and column are budgets of the design, held in their configurations, not limits of the
+specification.
 
-All six leaves are drawn: the OTA, comparator, bias, level shifter (with the stop latch), drain switch and
-floating-gate cell. The Source column says what was simulated. "Extracted leaves" means the whole
-circuit with all six leaves from their drawn layouts (capacitance only), joined by the column and the top,
-which are still schematic levels: they carry the compensation capacitors as kit MIM devices and the
-column's estimated bus loads, and the charge overlay sits on every cell. "Extracted block" means that
-block's layout alone, in its own configuration. "Model" means the error model (model/) on block figures
-that the model bench simulated on the extracted leaves at the same corner.
+The six leaves and the column are drawn: the OTA, comparator, bias, level shifter (with the stop latch),
+drain switch, floating-gate cell, and the column of eight cells with its compensation capacitors. The
+Source column says what was simulated. "Extracted column and leaves" means the whole circuit with the
+column and the other five leaves from their drawn layouts (capacitance only), joined by the top, which is
+still a schematic level with estimates of the wires between its blocks (srcbus 5 fF, cgbus 50 fF, drn
+50 fF), and the charge overlay sits on every cell. "Extracted block" means that block's layout alone, in
+its own configuration. "Model" means the error model (model/) on block figures that the model bench
+simulated on the extracted column and leaves at the same corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Stop error, worst of 0.9 V and 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.14 | 0.10 | 0.19 | extracted leaves | program |
-| Signed stop error, 0.9 V / 1.2 V write (mV) |  | +0.14 / +0.14 | +0.09 / +0.10 | +0.19 / +0.19 | extracted leaves | program |
-| Stop-error sigma, 1.2 V write, 20 mismatch samples (mV) | 1.2 | 0.60 |  |  | extracted leaves | program |
-| Stop error at 5 V/ms, worst of both writes (mV) | 3 (stretch) | 0.33 | 0.37 | 0.28 | extracted leaves | program_fast |
-| Ramp, program / program_fast (V/ms) |  | 1.92 / 5.00 | 1.26 / 4.99 | 3.20 / 5.00 | extracted leaves | program, program_fast |
-| Readback offset, drain parked (mV) |  | -20.5 | -17.7 | -25.1 | extracted leaves | program |
-| Active current, both rails (uA) | 700 at tt | 247 | 170 | 372 | extracted leaves | program |
-| Writes ended by done / timeouts |  | 2 / 0 | 2 / 0 | 2 / 0 | extracted leaves | program |
-| Loop phase margin at -20 / 85 C (deg) | 55 | 64.7 / 66.3 | 63.6 / 66.0 | 65.0 / 65.4 | extracted leaves | loop_ac |
-| Loop crossover at -20 / 85 C (MHz) |  | 10.8 / 10.7 | 8.7 / 8.8 | 13.5 / 13.5 | extracted leaves | loop_ac |
+| Stop error, worst of 0.9 V and 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.14 | 0.10 | 0.19 | extracted column and leaves | program |
+| Signed stop error, 0.9 V / 1.2 V write (mV) |  | +0.14 / +0.14 | +0.09 / +0.10 | +0.19 / +0.19 | extracted column and leaves | program |
+| Stop-error sigma, 1.2 V write, 20 mismatch samples (mV) | 1.2 | 0.60 |  |  | extracted column and leaves | program |
+| Stop error at 5 V/ms, worst of both writes (mV) | 3 (stretch) | 0.33 | 0.37 | 0.28 | extracted column and leaves | program_fast |
+| Ramp, program / program_fast (V/ms) |  | 1.90 / 5.00 | 1.24 / 4.99 | 3.17 / 5.00 | extracted column and leaves | program, program_fast |
+| Readback offset, drain parked (mV) |  | -20.6 | -17.7 | -25.2 | extracted column and leaves | program |
+| Active current, both rails (uA) | 700 at tt | 247 | 170 | 372 | extracted column and leaves | program |
+| Writes ended by done / timeouts |  | 2 / 0 | 2 / 0 | 2 / 0 | extracted column and leaves | program |
+| Loop phase margin at -20 / 85 C (deg) | 55 | 68.1 / 69.6 | 65.7 / 68.4 | 68.6 / 69.0 | extracted column and leaves | loop_ac |
+| Loop crossover at -20 / 85 C (MHz) |  | 10.9 / 10.8 | 8.9 / 9.0 | 13.6 / 13.6 | extracted column and leaves | loop_ac |
 | OTA unity-gain bandwidth into 2 pF at -20 / 85 C (MHz) | 25 | 37.8 / 31.3 | 36.7 / 30.9 | 37.9 / 31.3 | extracted block | ota_ac |
-| Wake, power-down release to ready (us) | 2 | 0.92 | 0.56 | 1.11 | extracted leaves | wake |
-| Bias start-up to 95 %, in the macro (us) | 2 | 0.018 | 0.026 | 0.015 | extracted leaves | wake |
+| Wake, power-down release to ready (us) | 2 | 0.92 | 0.56 | 1.11 | extracted column and leaves | wake |
+| Bias start-up to 95 %, in the macro (us) | 2 | 0.018 | 0.026 | 0.015 | extracted column and leaves | wake |
 | Bias start-up to 95 %, bias alone (us) | 2 | 0.023 | 0.033 | 0.018 | extracted block | bias_start |
 | Comparator trip-point sigma at 1.2 V, 20 mismatch samples (mV) | 1.2 | 0.79 |  |  | extracted block | comparator_tran |
-| Power-down current, both rails (nA) | 500 at ff_hot |  |  | 203 | extracted leaves | powerdown |
+| Power-down current, both rails (nA) | 500 at ff_hot |  |  | 203 | extracted column and leaves | powerdown |
 | Level shifter, comp to drive_b at -20 / 85 C (ns) | 10 (budget) | 0.75 / 0.71 | 1.29 / 1.11 | 0.45 / 0.45 | extracted block | level_shifter_tran |
 | Drain switch, drive_b to drn parked at -20 / 85 C (ns) | 20 (budget) | 0.62 / 0.67 | 0.67 / 0.73 | 0.58 / 0.62 | extracted block | drain_switch_tran |
 | Cell's gate share C_cg / C_T at write bias | 0.9 (budget) | 0.956 | 0.961 | 0.950 | extracted block | fgcell_ac |
-| Model against transistors, worst of both targets (mV) | 0.5 | 0.03 | 0.03 | 0.05 | model, extracted leaves | model |
+| Column's capacitance at srcbus, cell 2 at write bias (fF) | 40 (budget) | 34.8 | 33.8 | 34.9 | extracted block | column_ac |
+| Model against transistors, worst of both targets (mV) | 0.5 | 0.03 | 0.03 | 0.05 | model, extracted column and leaves | model |
 | Predicted stop error, worst over 0.9 to 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.18 | 0.12 | 0.24 | model | model |
 | Predicted stop error at 5 V/ms, worst over 0.9 to 1.2 V (mV) |  | 0.40 | 0.46 | 0.34 | model | model |
-| Repeatability sigma, worst over 0.9 to 1.2 V (uV, an estimate from .noise) | 340 (stretch) | 246 | 231 | 282 | model | model |
-| Erase time at vtun = 10 V, cell 5 from 1.2 V to 0.85 V (ms) | 1000 (budget) | 519 | 387 | 736 | extracted leaves | erase |
-| Level after 1 s at 10 V, cell 2 / cell 5 (mV) | 860 (budget) | 608 / 696 | 546 / 618 | 672 / 782 | extracted leaves | erase |
-| Erase time at 10 V from the model, and its difference from the bench (ms, %) |  | 517, -0.35 % | 386, -0.27 % | 733, -0.45 % | model | model |
-| Read current, 0.9 V / 1.2 V cell (nA) |  | 0.0149 / 5.52 | 0.0031 / 3.07 | 0.0711 / 9.64 | extracted leaves | program |
-| Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read) |  | -2.11 / -1.70 | -2.21 / -1.93 | -1.75 / -1.44 | extracted leaves | program |
-| Charge added to cell 2 by the write of cell 5 (mV) |  | 0.0000 | 0.0000 | 0.0002 | extracted leaves | program |
+| Repeatability sigma, worst over 0.9 to 1.2 V (uV, an estimate from .noise) | 340 (stretch) | 243 | 228 | 279 | model | model |
+| Erase time at vtun = 10 V, cell 5 from 1.2 V to 0.85 V (ms) | 1000 (budget) | 509 | 379 | 722 | extracted column and leaves | erase |
+| Level after 1 s at 10 V, cell 2 / cell 5 (mV) | 860 (budget) | 604 / 692 | 541 / 612 | 669 / 777 | extracted column and leaves | erase |
+| Erase time at 10 V from the model, and its difference from the bench (ms, %) |  | 508, -0.30 % | 378, -0.23 % | 719, -0.37 % | model | model |
+| Read current, 0.9 V / 1.2 V cell (nA) |  | 0.0161 / 5.88 | 0.0035 / 3.38 | 0.0765 / 10.20 | extracted column and leaves | program |
+| Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read) |  | -2.12 / -1.69 | -2.27 / -1.92 | -1.76 / -1.43 | extracted column and leaves | program |
+| Charge added to cell 2 by the write of cell 5 (mV) |  | 0.0002 | 0.0000 | 0.0012 | extracted column and leaves | program |
 
 Every erase figure rests on the tunnelling constants of the literature (Lenzlinger and Snow,
 Fowler-Nordheim Tunneling into Thermally Grown SiO2), applied to the kit's oxide thickness, and none has
@@ -121,7 +130,7 @@ kit's limit is the MIM's via3, 0.98 against 6 (doc/datasheet.rst, Area).
 | bias | 1869 | 94.62 x 19.75 |
 | level shifter and stop latch | 244 | 26.83 x 9.09 |
 | drain switch | 196 | 11.47 x 17.08 |
-| floating-gate cell | 274 | 15.50 x 17.70 |
+| floating-gate cell | 305 | 15.50 x 19.70 |
 
 ![The six drawn leaves](doc/figures/leaves_layout.png)
 
@@ -141,20 +150,63 @@ each block's row from its own configuration; the worse of -20 and 85 C where a r
 The drawn leaves cost the loop 11 to 12 degrees, and most of it is the cell's: with the core already drawn,
 drawing the cell and the stop path took 9.0 to 9.5 degrees at -20 C (four compensation units, `signoff run`
 at commits 4091edd and 5d3cf0c). The cells' pieces of srcbus and their source wiring add about 34 fF to the
-loop's source node, and the column's schematic still carries its own srcbus estimate on top. The cell's
+loop's source node, and the column's schematic then carried its own srcbus estimate on top. The cell's
 srcbus runs narrow and alone to keep that down, and a fifth compensation unit (6.35 pF in all) keeps the
 crossover low enough that the slowest crossed corner (ss silicon with low capacitors at -20 C) holds 57.9
 degrees. The cell's wiring between control gate and floating gate adds about 5 % to C_cg, so the ramp is 4
 to 5 % slower and the erase about 8 % longer. doc/design_notes.rst gives the runs behind each step.
 
-Six planted faults are [[fault]] entries, each a patch applied to a copy:
+### The drawn column
+
+layout/column.py places the eight cells at the 15.5 um pitch from the cell's own draw function, so
+the cells in the column are exactly the cell that passes DRC and LVS alone. The five compensation
+units (25 x 25 um MIMs, 6.35 pF) sit in a row below the cells on one met3 sheet on vss, and cgbus
+climbs to their met4 top plates at the column's end. The buses join by abutment, sel0 to sel7 run
+down on met2 under the units to the bottom edge, and the eight Mtun share one n-well on vtun
+(124 x 3.36 um) with 2 um to every other well, the kit's spacing for a well at 10 V. That well
+reaches the column's left and right edges and stops 1.19 um below its top, so the macro must keep
+2 um clear there. The column is 131.28 x 46.24 um (6070 um2), and it passes DRC and LVS alone in
+signoff/column.toml. Every whole-circuit bench simulates its extraction.
+
+![The drawn column](doc/figures/column_layout.png)
+
+Its row, column_source_cap, holds the column's share of the loop's source node C_s: srcbus with
+the eight source switches and the selected cell's Minj and n-well, read by column_ac at 1 MHz with
+cell 2 at write bias. The first drawn column read 45.0 fF at tt against the 40 fF row, 28.5 fF of it
+srcbus wiring in the cells. Msrc went from 1 to 0.42 um (it carries 1 uA inside the loop, at a
+3.7 mV drop at tt) and the cell's MIM was lifted 2 um off srcbus, so the cell grew from 17.7 to
+19.7 um tall. doc/design_notes.rst gives the runs.
+
+| C_s at srcbus, column alone (fF) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| schematic, the same cell (scratch deck with the schematic's net names, `--schematic`) | 6.49 | 6.05 | 6.37 |
+| extracted column (column_ac in signoff/column.toml, limit 40) | 34.81 | 33.76 | 34.89 |
+
+Drawing the column changed the loop as below. "Before" is the CI run of commit b5496e1, where the
+column was a schematic with a 10 fF srcbus estimate and the cell had the wide Msrc. "After" is the
+CI run above, on the drawn column with a 5 fF estimate for the wire from the column to the OTA and
+bias (the macro's wires between blocks are estimates in the top's schematic until it is drawn).
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Loop phase margin, lower of -20 and 85 C, before / after (deg) | 64.7 / 68.1 | 63.6 / 65.7 | 65.0 / 68.6 |
+| Stop error, worst of both writes, before / after (mV) | 0.145 / 0.143 | 0.098 / 0.097 | 0.192 / 0.190 |
+| Ramp, before / after (V/ms) | 1.92 / 1.90 | 1.26 / 1.24 | 3.20 / 3.17 |
+
+The column's extraction puts 346 fF of wiring on cgbus, 292 fF of it to vss, which the plan's 250 fF
+budget for all of cgbus's wire does not cover. Most of it is met4 over the compensation units' met3
+plates as Magic's tech file counts it (84 aF/um2), so it adds to the compensation and moves no row.
+The macro's drawing reports it against that budget.
+
+Seven planted faults are [[fault]] entries, each a patch applied to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| one_compensation_unit | cgbus compensation drawn as one 1.27 pF unit instead of five | loop_phase_margin (32.2 deg at ss_cold, -20 C) |
+| one_compensation_unit | cgbus compensation drawn as one 1.27 pF unit instead of five, in the column's layout script and its schematic | loop_phase_margin (32.1 deg at ss_cold, -20 C) |
 | comparator_load_link | a load link of the comparator's first_p side drawn to the wrong strip, in the layout script and the schematic, so the comparator trips about 31 mV high | model_stop_error_typ (31.7 mV at tt) |
 | pair_rows_same_side | the comparator pair's second row wired to the wrong drain track | lvs, in signoff/comparator.toml |
 | mtun_well_on_vss | the cell's Mtun well tap drawn onto the vss rail instead of vtun | lvs, in signoff/fgcell.toml |
+| riser_short_of_met4 | the column's cgbus via stack stopped at met3, so the compensation units' top plates sit on a net of their own | lvs, in signoff/column.toml |
 | at_target_window_short | at_target's 5-cycle window compared with < instead of <= | sequencer_bench (1 failure) |
 | erase_keeps_flags | the written flags cleared by rst_n only, so they survive an erase | sequencer_bench (52 failures) |
 
@@ -168,18 +220,26 @@ Six planted faults are [[fault]] entries, each a patch applied to a copy:
 
 ![Erase time against vtun](doc/figures/erase_time.png)
 
-`.ci/run` took 15 min 38 s (938 s) of wall time on 8 cores for that commit, with an empty HOME and nothing else running.
-The slowest single simulation is the program deck at ss_cold: run again under /usr/bin/time from the CI
-run's deck of commit a25c850, whose circuit is the same, it took 143 s of user and 2 s of system CPU, 2.4 of
-the 4 CPU-minutes budgeted. The configurations still run one after another.
+`.ci/run` took 15 min 25 s (925 s) of wall time on 8 cores for that commit, with an empty HOME and nothing else
+running, with the eight configurations side by side: alyinject 887 s, comparator 99 s, drain_switch 38 s,
+column 36 s, fgcell 31 s, level_shifter 29 s, ota 29 s and bias 26 s. The same code with the
+configurations one after another (commit 05ed07e, its `make signoff` put back to a serial loop in the
+clone) took 14 min 41 s (881 s), with the same figures. Side by side saved nothing here, because alyinject
+is the long pole and the machine was busy all through: its spec check took 724 s beside the others
+against 578 s alone. The slowest single simulation is the program deck at ss_cold: run
+again under /usr/bin/time from that CI run's deck, it took 155 s of user and 2 s of system CPU, 2.6 of the 4 CPU-minutes
+budgeted. The erase-write deck, outside CI, is slower: 290 to 366 s of CPU for each whole `signoff sim`
+with its 10 ns steps through the write.
 
-`make plots` makes the program, loop-gain and read-curve plots from fresh tt runs on the extracted leaves, the
-model's stop error and erase time against target and vtun from the model bench at every corner, and the
-layout picture from the built GDS. The program, loop-gain and read-curve plots and the layout picture
-committed here were made at commit e9c8fb2, whose circuit is the one above, and the model's two plots at
-commit b5496e1. `make crossings` runs each block's shortest bench at the crossed corners (slow and hot
-at the low supply, fast and hot at the low supply, fast and cold at the high supply, and slow and fast
-silicon against the other resistor and capacitor corner). Its results are in doc/design_notes.rst.
+`make plots` makes the program, loop-gain and read-curve plots from fresh tt runs on the extracted column
+and leaves, the model's stop error and erase time against target and vtun from the model bench at every
+corner, and the layout pictures from the built GDS. The plots committed here were made at commit cf079d6.
+`make crossings` runs each block's shortest bench, the column's, and the program and erase benches at
+the crossed corners (slow and hot at the low supply, fast and hot at the low supply, fast and cold at the
+high supply, and slow and fast silicon against the other resistor and capacitor corner). At commit
+32f0d8d every run ended with its figures and nothing failed: both writes done at every crossing with a
+stop error of at most 0.21 mV, a loop margin of at least 58.3 degrees (slow silicon with low resistors
+and capacitors, -20 C), and column_ac between 33.8 and 34.9 fF. doc/design_notes.rst has the tables.
 
 ## Pins
 
@@ -217,10 +277,10 @@ into build/venv.
 | Command | What it does |
 |---|---|
 | `make write` | builds the charge overlay and the sequencer image, then writes cell 2 to 0.9 V and cell 5 to 1.2 V at tt and prints the figures (`CORNER=ss_cold` for another corner) |
-| `make erase-write` | writes cell 5 to 1.2 V, erases the column at 10 V for 1 s, then writes cell 5 to 1.2 V again from its erased level, outside CI |
-| `make test` | the test command: builds everything (the layouts too), runs the unit tests, the sequencer's Icarus testbench and reset test, and `signoff run` on each configuration in signoff/ |
+| `make erase-write VTUN=10.5 CORNER=ss_cold` | writes cell 5 to 1.2 V, erases the column for 1 s at VTUN (10 V unless given), then writes cell 5 to 1.2 V again from its erased level, outside CI |
+| `make test` | the test command: builds everything (the layouts too), runs the unit tests, the sequencer's Icarus testbench and reset test, and `signoff run` on each configuration in signoff/, side by side, with each one's verdict and wall time at the end |
 | `make bench BENCH=loop_ac CORNER=ff_hot` | one bench at one corner |
-| `make layout` | builds the six leaves' GDS in build/layout from the layout scripts |
+| `make layout` | builds the six leaves' and the column's GDS in build/layout from the layout scripts |
 | `make plots` | remakes the plots in doc/figures from fresh tt runs, the model at every corner (stop error and erase time) and the built GDS |
 | `make crossings` | each block's shortest bench at the crossed corners, outside CI |
 
