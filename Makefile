@@ -30,7 +30,7 @@ build/va/fgcharge.osdi: va/fgcharge.va
 venv: $(VENV)/ready
 
 # Drawn blocks: build/layout/{block}.gds, never committed
-BLOCKS := ota comparator bias level_shifter drain_switch fgcell column
+BLOCKS := ota comparator bias level_shifter drain_switch fgcell column alyinject
 LAYOUT_GDS := $(BLOCKS:%=build/layout/%.gds)
 
 layout: $(LAYOUT_GDS)
@@ -38,8 +38,9 @@ layout: $(LAYOUT_GDS)
 build/layout/%.gds: layout/%.py layout/devices.py layout/core.py $(VENV)/ready
 	$(PYTHON) -m layout.core $*
 
-# The column draws the cell into its own layout
+# The column draws the cell into its own layout, and the macro every block
 build/layout/column.gds: layout/fgcell.py
+build/layout/alyinject.gds: $(filter-out layout/alyinject.py,$(BLOCKS:%=layout/%.py))
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)

@@ -7,7 +7,7 @@ import sys
 import klayout.db as db
 
 LEAVES = ("ota", "comparator", "bias", "level_shifter", "drain_switch", "fgcell")
-BLOCKS = LEAVES + ("column",)
+BLOCKS = LEAVES + ("column", "alyinject")
 
 
 def build(name, folder):

@@ -29,11 +29,13 @@ LAYERS = {
     "capm": (89, 44),
     "via3": (70, 44),
     "met4": (71, 20),
+    "diode": (81, 23),
+    "boundary": (235, 4),
 }
 
 # Label and pin purposes of the routing layers
-TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5)}
-PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16)}
+TEXT = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+PIN = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
 
 GRID = 0.005
 
