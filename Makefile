@@ -6,6 +6,7 @@ VTUN ?= 10
 CONFIG := signoff/alyinject.toml
 LIMITS := signoff/alyinject.limits.toml
 OPENVAF ?= openvaf
+MAGIC ?= magic
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 
@@ -15,7 +16,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 CORNERS := $(shell awk '/^\[\[corner\]\]/ { inside = 1; next } /^\[/ { inside = 0 } inside && $$1 == "name" { gsub(/"/, "", $$3); print $$3 }' $(LIMITS) 2>/dev/null)
 
 .DEFAULT_GOAL := all
-.PHONY: all va venv layout layout-plot crossings write erase-write bench unit test signoff plots clean kit-check corner-check vtun-check
+.PHONY: all va venv layout layout-plot views crossings write erase-write bench unit test signoff plots clean kit-check corner-check vtun-check
 
 all: va rtl venv layout
 
@@ -40,6 +41,16 @@ build/layout/%.gds: layout/%.py layout/devices.py layout/core.py $(VENV)/ready
 
 # The column draws the cell into its own layout
 build/layout/column.gds: layout/fgcell.py
+
+# The macro's views for a chip's flow: its GDS and its LEF abstract, never committed
+views: build/layout/alyinject.gds build/layout/alyinject.lef
+
+# Magic waits on stdin if its script stops short, so stdin is closed. Its log
+# is long and is shown only on failure.
+build/layout/%.lef: build/layout/%.gds layout/%.pins layout/lef.tcl
+	$(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/lef.tcl $< $* layout/$*.pins $@ < /dev/null > build/layout/$*.lef.log 2>&1 \
+	  || { tail -n 20 build/layout/$*.lef.log >&2; exit 1; }
 
 $(VENV)/ready: requirements.txt
 	python3 -m venv $(VENV)

@@ -281,6 +281,7 @@ into build/venv.
 | `make test` | the test command: builds everything (the layouts too), runs the unit tests, the sequencer's Icarus testbench and reset test, and `signoff run` on each configuration in signoff/, side by side, with each one's verdict and wall time at the end |
 | `make bench BENCH=loop_ac CORNER=ff_hot` | one bench at one corner |
 | `make layout` | builds the six leaves' and the column's GDS in build/layout from the layout scripts |
+| `make views` | builds the macro's GDS and, from it by Magic, its LEF abstract in build/layout, for a chip's flow with the port-only rtl/alyinject_blackbox.v |
 | `make plots` | remakes the plots in doc/figures from fresh tt runs, the model at every corner (stop error and erase time) and the built GDS |
 | `make crossings` | each block's shortest bench at the crossed corners, outside CI |
 
