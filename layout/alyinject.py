@@ -15,7 +15,7 @@ CORE_GAP = 5.3      # comparator to stop path: five risers and the middle vdd st
 STOP_GAP = 6.0      # OTA to stop path: six met2 lines and the stop path's vss
 DNWELL_GAP = 4.0    # level shifter to drain switch: 6.3 between their deep n-wells (dnwell.2)
 CHANNEL = 15.4      # core to column: eleven risers, then the vdd and vss straps
-TOP = 3.0           # comparator out and pd over the comparator
+TOP = 4.0           # comparator out and pd over the comparator, 1 um clear of the edge
 RIGHT = 3.0         # vtun to the right edge
 
 STRAP = 2.0         # met4 power straps
@@ -133,6 +133,8 @@ def draw(layout):
     width = col_box.right + RIGHT
     height = max(comp_box.top + TOP, ds_box.top + 2.5, col_box.top + 2.0)
     box(top, "boundary", 0, 0, width, height)
+    # No met5, and no chip fill on it, over the floating gates
+    box(top, "met5_block", col_box.left, col_box.bottom, col_box.right, col_box.top)
 
     riser = {name: core_right + RISER_START + index * RISER_PITCH for index, name in enumerate(RISERS)}
     gap_riser = {name: comp_box.right + 0.9 + index * 0.9 for index, name in enumerate(GAP_RISERS)}
@@ -202,7 +204,7 @@ def draw(layout):
     turn(gap_riser["cgbus"], stop["cgbus"])
     vbar(top, "met3", gap_riser["cgbus"], low["cgbus"], stop["cgbus"], 0.3)
     turn(gap_riser["cgbus"], low["cgbus"])
-    cg_left = LEFT - 1.3
+    cg_left = LEFT - 0.9
     hbar(top, "met2", cg_left, gap_riser["cgbus"], low["cgbus"], 0.3)
     turn(cg_left, low["cgbus"])
     _, inp = comp_pins["inp"]
@@ -275,15 +277,14 @@ def draw(layout):
     for name in ("pd", "stopped", "inj_en"):
         x = riser[name]
         turn(x, stop[name])
-        vbar(top, "met3", x, 1.2, stop[name], 0.3)
-        turn(x, 1.2)
-        vbar(top, "met2", x, 0, 1.2, 0.3)
+        vbar(top, "met3", x, 2.4, stop[name], 0.3)
+        turn(x, 2.4)
+        vbar(top, "met2", x, 0, 2.4, 0.3)
         edge_pin(top, "met2", name, db.DBox(x - 0.15, 0, x + 0.15, PIN_DEPTH))
         if name != "stopped":
-            pad = antenna_diode(top, x - 0.5, 2.0)
-            via(top, x, 0.7, "met1", "met2")
-            vbar(top, "met1", x, 0.7, 2.0, 0.32)
-            hbar(top, "met1", x, pad.center().x, 2.0, 0.32)
+            pad = antenna_diode(top, x - 0.5, 1.5)
+            via(top, x, 1.5, "met1", "met2")
+            hbar(top, "met1", x, pad.center().x, 1.5, 0.32)
 
     # pd and comp over the comparator, in the top margin
     _, comp_pd = comp_pins["pd"]
@@ -311,7 +312,7 @@ def draw(layout):
 
     # vtarg: a pin on the left edge below the comparator, up to its inn
     _, inn = comp_pins["inn"]
-    vtarg_x = 0.6
+    vtarg_x = 1.2
     vtarg_y = bias_box.bottom + 12.0
     edge_pin(top, "met3", "vtarg", db.DBox(0, vtarg_y - 0.15, PIN_DEPTH, vtarg_y + 0.15))
     hbar(top, "met3", 0, vtarg_x + 1.2, vtarg_y, 0.37)
@@ -421,9 +422,9 @@ def draw(layout):
         name = f"iout{index}"
         _, pin = col_pins[name]
         x = pin.center().x
-        vbar(top, "met2", x, pin.bottom, height - 0.6, pin.width())
-        turn(x, height - 0.6)
-        vbar(top, "met3", x, height - 0.6, height, 0.37)
+        vbar(top, "met2", x, pin.bottom, height - 1.6, pin.width())
+        turn(x, height - 1.6)
+        vbar(top, "met3", x, height - 1.6, height, 0.37)
         edge_pin(top, "met3", name, db.DBox(x - 0.185, height - PIN_DEPTH, x + 0.185, height))
 
     # vtun: the column's bus out past the cgbus riser to the right edge, on met4
