@@ -18,7 +18,7 @@ CORNERS := $(shell awk '/^\[\[corner\]\]/ { inside = 1; next } /^\[/ { inside = 
 .DEFAULT_GOAL := all
 .PHONY: all va venv layout layout-plot views crossings write erase-write bench unit test signoff plots clean kit-check corner-check vtun-check
 
-all: va rtl venv layout
+all: va rtl venv layout views
 
 include mk/rtl.mk
 
@@ -125,10 +125,11 @@ plots: all layout-plot
 	done
 	$(PYTHON) -m measure.plots doc/figures
 
-# The drawn leaves and the column, rendered from the built GDS
+# The drawn leaves, the column and the macro, rendered from the built GDS
 layout-plot: layout
 	$(PYTHON) -m layout.render doc/figures/leaves_layout.png
 	$(PYTHON) -m layout.render doc/figures/column_layout.png column
+	$(PYTHON) -m layout.render doc/figures/alyinject_layout.png alyinject
 
 # Each block's shortest bench at the crossed corners, outside CI
 crossings: all
