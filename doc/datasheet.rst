@@ -127,6 +127,80 @@ held clear while inj_en is low. Its own pins are:
      - the last start named a written cell without rewrite (a start
        dropped during an erase leaves it low)
 
+
+Integration
+-----------
+
+The macro is one drawn cell, alyinject, 258.91 x 91.99 um. ``make views``
+builds its GDS from the layout scripts and its LEF abstract from that GDS
+with Magic (build/layout/alyinject.gds and .lef, never committed). The LEF
+is CLASS BLOCK. Each pin is the drawn metal of its net within 1 um of the
+macro's edge, on that net's own layer, and met1 to met4 are obstructed over
+the rest of the macro. met5 is obstructed over the column, 131.28 x 46.24
+um from (124.63, 11.74), where the GDS also carries the kit's met5 fill
+keep-out (117/4), so that no chip wire or fill passes over a floating
+gate. A chip may run met5 over the core. rtl/alyinject_blackbox.v is a
+port-only module with the same pins in the schematic's order, for the
+chip's netlist and flow. The sequencer (rtl/sequencer.sv) is RTL that the
+chip's flow places beside the macro, on pd, sel[7:0], inj_en and stopped;
+the kit's stock flow has routed it alone (Performance, sequencer_flow).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Edge
+     - Metal
+     - Place (um from the lower left corner)
+   * - vdd
+     - bottom and top
+     - met4 straps, 2 um
+     - x 66.0 to 68.0 and 119.6 to 121.6
+   * - vss
+     - bottom and top
+     - met4 straps, 1.5 and 2 um
+     - x 1.0 to 2.5 and 122.1 to 124.1
+   * - vneg
+     - top
+     - met4, 1 um
+     - x 96.3 to 97.3
+   * - vtun
+     - right
+     - met4, 1 um
+     - y 54.0 to 55.0, along the tunnelling well
+   * - vtarg, vcg_read, vread
+     - left
+     - met3, 0.3 um
+     - y 15.82 to 16.19, 9.85 to 10.15 and 11.35 to 11.65
+   * - iout0 to iout7
+     - top
+     - met3, 0.37 um
+     - x 135.0 + 15.5 k, one above each cell
+   * - pd, stopped, inj_en
+     - bottom
+     - met2, 0.3 um
+     - x 113.5, 114.3 and 115.1
+   * - sel0 to sel7
+     - bottom
+     - met2, 0.26 um
+     - x 126.8 + 15.5 k, one below each cell
+
+Each supply pin is a met4 strap from the bottom edge to the top edge, with
+a pin at both ends. The macro joins its two vdd straps and its two vss
+straps inside, so one connection to each net works, but the chip should
+reach both straps of each. vneg and drn are the only nets that go below
+ground, and vneg touches nothing but the stop path's isolated p-wells.
+
+The inputs that reach only gates, pd, sel0 to sel7, inj_en and vtarg, each
+carry one kit antenna diode (sky130_fd_pr__diode_pw2nd_05v5, 0.58 x 0.58 um
+of n+ diffusion in the substrate) inside the macro, next to the pin, so a
+chip may hang long wires on them. The LEF gives each pin's gate and
+diffusion area (ANTENNAGATEAREA and ANTENNADIFFAREA) for the chip's antenna
+check. vneg gets no diode, because at -2.5 V the diode would conduct. The
+other inputs reach diffusion already. The floating gates reach no pin and
+no metal of the macro's own, so their antenna ratios are those of the cell
+(Area).
+
 A write
 -------
 
@@ -774,10 +848,12 @@ sweeps vcg_read from 1.30 to 1.55 V over 1 ms. At 1.5 V it reads 0.0164 and
 Area
 ----
 
-Every leaf and the column are drawn, and each passes DRC (KLayout's deck
-and Magic's full rules) and matches its schematic in LVS, alone, in its own
-configuration. The top is still a schematic level, so the macro's own area
-is not known yet. Areas as ``signoff run`` measured them on commit 05ed07e:
+Every leaf, the column and the macro are drawn, and each passes DRC
+(KLayout's deck and Magic's full rules) and matches its schematic in LVS in
+its own configuration. The macro is 258.91 x 91.99 um, 23,817 um2 against
+the plan's 30,000 um2 (``signoff run signoff/macro.toml``). The leaves'
+and the column's areas are as ``signoff run`` measured them on commit
+05ed07e:
 
 .. list-table::
    :header-rows: 1
@@ -806,6 +882,9 @@ is not known yet. Areas as ``signoff run`` measured them on commit 05ed07e:
    * - column: eight cells and five compensation units
      - 6070
      - 131.28 x 46.24
+   * - macro
+     - 23817
+     - 258.91 x 91.99
 
 .. image:: figures/leaves_layout.png
    :alt: The six drawn leaves, from left to right the OTA, comparator, bias, level shifter, drain switch and cell
@@ -841,6 +920,55 @@ column, against 6.49, 6.05 and 6.37 fF on its schematic.
 
 .. image:: figures/column_layout.png
    :alt: The drawn column: eight cells in a row above five compensation units
+
+The macro places the column at its right and the core to its left, with a
+channel of 15.4 um between them for the buses and the two supply straps.
+The bias runs along the bottom with its ports at the channel. The OTA sits
+on it, turned so that its inputs and output face the channel, with its inn
+level with the column's srcbus, so that srcbus crosses the channel on one
+short line and its riser to the bias's iprog is the first in the channel.
+The comparator stands at the left edge, beside vtarg's pin, and the level
+shifter and drain switch sit over the OTA, 4 um apart for their deep
+n-wells. drn runs 0.6 um wide from the drain switch into the channel and
+down to the column. sel0 to sel7 run straight down from the column to the
+bottom edge and iout0 to iout7 straight up to the top edge. No router was
+used.
+
+.. image:: figures/alyinject_layout.png
+   :alt: The drawn macro: comparator, bias, OTA and stop path at the left, the column at the right
+
+The plan budgets the wiring that the macro adds to its buses. The figures
+are the capacitance on each net in the macro's extraction (``signoff
+extract signoff/alyinject.toml`` on commit 5f59db0, to ground and coupling,
+capacitance only), less that of the same nets in the column's and the
+blocks' own extractions, so they are the macro's own wires:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Column's wiring (fF)
+     - Macro's own wire (fF)
+     - Budget
+   * - srcbus (C_s)
+     - 23.4
+     - 4.1
+     - 5 fF for the wire from the column to the OTA and bias; 40 fF for
+       the column's share, which column_ac reads as 34.8, 33.8 and 34.9 fF
+   * - cgbus
+     - 345.6
+     - 30.6
+     - 250 fF for all of cgbus's wire: over, at 376 fF
+   * - drn
+     - 36.8
+     - 7.8
+     - 150 fF for all of drn's wire: 47.3 fF with the drain switch's own
+
+cgbus's wire stands over its budget because of the column. 292 fF of the
+column's is to vss, most of it met4 over the compensation units' met3 plates
+as Magic's tech file counts it. It adds 6 % to the 6.35 pF of compensation,
+and the loop's margin is measured with it. Drawing the units' met4 as strips
+raised it (design notes).
 
 The floating gate has no diffusion that could carry an antenna diode, so its
 metal must stay within the kit's antenna ratios to its 8 um2 of gate (Minj,

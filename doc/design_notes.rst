@@ -977,3 +977,65 @@ expectation: alyinject alone is the long pole, and its spec check took
 724 s beside the other configurations against 578 s alone, so the others
 took their CPU from it rather than from idle cores. Both runs stay well
 under 30 minutes.
+
+The drawn macro
+---------------
+layout/alyinject.py places the column, the core and the stop path by
+coordinates, with the buses in a channel between the core and the column.
+Each step below is a ``signoff run signoff/macro.toml --only drc,lvs`` on
+a draft before commit 9381a07 unless another run is named.
+
+The first draft failed LVS with "the ports pd and inj_en are shorted; the
+port vdd is open", and DRC with 225 met1 spacing errors along the OTA's top
+edge and one nsdm.1. pd's antenna diode sat 0.9 um right of its riser,
+which is the next riser's place, so the diode's met1 landed on inj_en's via.
+The two vdd straps, the middle one for the comparator, OTA and level shifter
+and the channel's for the column, bias and drain switch, had no metal
+between them. The stop path's vss line ran 0.1 um above the OTA's guard
+ring. Each diode now sits to the left of its riser, pd and inj_en are two
+risers apart, the comparator's vdd spur goes on to the channel's strap, a
+met1 rail along the bottom joins the left vss strap to the channel's, and
+the gap over the OTA grew.
+
+The second draft lost srcbus in LVS (the OTA's inn on a net of its own) and
+had one met2 spacing error beside it. The OTA's inn stub started at the
+OTA's box, which reaches 0.125 um past its pins. Every stub now starts at
+its pin.
+
+That draft passed DRC and LVS, but ``signoff extract`` gave srcbus 37.31
+fF against 31.48 fF for the column's srcbus, the OTA's inn and the bias's
+iprog on their own, so 5.84 fF of wire against the plan's 5 fF budget. The
+cause was about 55 um of minimum-width met1 and met2, at roughly 0.08 fF/um
+to the substrate in Magic's tech file: the stubs from the OTA and the bias
+each crossed the whole channel to the last riser, and the OTA sat 4.5 um
+above the bias to leave room for three lines under it. srcbus became the
+first riser, the three lines moved over the OTA, and the OTA sits 0.8 um
+above the bias. srcbus's wire is now 4.09 fF, cgbus's 30.6 fF and drn's
+7.8 fF (commit 9381a07).
+
+The third draft shorted cgbus to vss in LVS ("port vss lacks 1
+cap_mim_m3_1 bottom plate"), with seven capm.11 errors. The narrower
+channel put the vss strap over the compensation units' met4 at the
+column's edge. The straps are now placed from the column's edge, 1.5 um
+clear, and the script stops if the channel is too narrow for them.
+
+The first LEF gave pd a second pin at the top edge. Magic's ``lef write``
+takes as a pin all of a pin's net within 1 um of the edge, and pd's route
+over the comparator ran 0.8 um below the top edge. The iout vias, the
+antenna diodes' vias on pd and inj_en and the vtarg riser were also within
+1 um of their edges. The top margin is now 4 um and each pin runs 1 um on
+its own metal before any via or turn. A met1 to met4 keep-out drawn in the
+column's GDS for the LEF's obstruction failed DRC at every via (631
+via.5a, 512 met2.5 and 64 via2.4a, ``signoff run signoff/column.toml --only
+drc,lvs`` on that variant of the column's GDS). Our guess at the cause,
+not shown by a run, is that Magic grows each via's contact into the
+keep-out. The script obstructs met1 to met4 in Magic instead, and the GDS
+draws only met5's keep-out, over the column.
+
+The column's compensation units carry 346 fF of wiring on cgbus, most of
+it met4 over their met3 plates as Magic counts it, against the plan's
+250 fF for all of cgbus's wire. Drawing each unit's met4 as strips over its
+rows of via3 raised it to 400.7 fF (``signoff extract`` on the column
+with strips), because the strips' sides add more fringe than the sheet's
+area. The sheets stay, and cgbus's wire stays above its budget (see the
+datasheet's Area).

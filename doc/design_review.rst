@@ -10,8 +10,7 @@ waveforms. Cases 17 to 21 come from a review of the later plan, which moves
 the floating gate's charge into a bench overlay, adds the tunnelling erase,
 and draws the cell and the stop path. Cases 22 to 26 come from a review of
 the plan's drawn column and macro. The table says how the design answers
-each case and which run shows it. Case 24's second half, the drawn macro
-itself, is not built yet.
+each case and which run shows it.
 
 .. list-table::
    :header-rows: 1
@@ -244,10 +243,11 @@ itself, is not built yet.
        lost its wire estimates and Cwell_vtun (the cell had lost Cwell),
        and the level shifter's and drain switch's well diodes stand in the
        benches beside the instance that holds the wells, with the drawn
-       area and perimeter. The top, still a schematic, keeps only estimates
-       of the wires between its blocks until it is drawn.
-     - lvs in signoff/column.toml and signoff/fgcell.toml; powerdown at
-       ff_hot with the diodes in the bench (202.8 nA, as before the move)
+       area and perimeter. The drawn macro's netlist lost the top's wire
+       estimates and holds its antenna diodes as they are drawn.
+     - lvs in signoff/column.toml, signoff/fgcell.toml and
+       signoff/macro.toml; powerdown at ff_hot with the diodes in the
+       bench (202.8 nA before the move and on the drawn macro)
    * - 23
      - The erase bench carried each cell's charge through a name built in
        a loop, which signoff does not rewrite for an extracted cell, so on
@@ -264,8 +264,13 @@ itself, is not built yet.
        drawn column's names. The benches built from blocks (loop_ac, wake
        and the model's loop decks) place the column at the deck's top
        level as Xcolumn with an overlay of their own. The model lists the
-       column and keeps its schematic top.
-     - model, loop_ac and wake at every corner on the drawn column
+       column and keeps its schematic top. On the drawn macro signoff turns
+       the overlay's names into the macro's (xdut.xcolumn_xcell2_fg), and
+       all 34 names that the benches give under xdut reach a net of the
+       macro's extraction.
+     - model, loop_ac and wake at every corner on the drawn column;
+       program, program_fast, erase, powerdown and read_curve on the drawn
+       macro
    * - 25
      - ``make signoff`` ran the configurations one after another, leaving
        cores idle behind single-thread jobs, and with more configurations
@@ -284,4 +289,5 @@ itself, is not built yet.
        the extracted column with only the 5 fF wire to the OTA and bias as
        an estimate.
      - column_ac at every corner (34.8, 33.8 and 34.9 fF); loop_ac on the
-       drawn column
+       drawn column; the drawn macro's extraction puts 4.1 fF of wire on
+       srcbus between the column and the OTA and bias
