@@ -6,11 +6,12 @@ then sleeps. A write ramps the selected cell's control gate at about 2 V/ms,
 under feedback that holds its injection transistor's source still, and stops
 when the control gate reaches vtarg. An erase by Fowler-Nordheim tunnelling
 takes charge off all eight cells at once, so a column can be written again.
-In this release the six leaf blocks (the OTA, comparator, bias, level
-shifter, drain switch and floating-gate cell) and the column of eight cells
-are drawn, and every whole-circuit figure below comes from their extracted
-layouts, joined by the top, which is still a schematic level with estimates
-of the wires between its blocks. The floating gates'
+In this release the whole macro is drawn: the six leaf blocks (the OTA,
+comparator, bias, level shifter, drain switch and floating-gate cell), the
+column of eight cells and the top that joins them. Every figure of a bench
+that instantiates the macro comes from its whole extracted layout, and the
+benches built from blocks simulate the extracted column and leaves. The
+floating gates'
 charge is a bench overlay (va/fgcharge.va) on the cells' labelled nets, so
 the netlists hold the kit's devices only. A Python model (model/) predicts
 the stop error over the whole target range and the erase time from the
@@ -229,7 +230,8 @@ A write
      -
      - pd rises, every cell returns to vcg_read
 
-The program bench shows a whole write of each target at tt:
+The program bench shows a whole write of each target at tt (``make plots``
+at commit 5f59db0, drawn macro):
 
 .. image:: figures/program_tt.png
    :alt: cgbus ramping to 0.9 V and then to 1.2 V, with inj_en, stopped and the selects
@@ -315,7 +317,7 @@ sleep from bench sources, steps vtun to 10 V through 1 kohm for 1 s and reads
 both cells again. The level lost is the change of the readback, and the
 erase time follows cell 5's net-charge monitor, scaled by that loss. The
 figures below are from the same CI run as the performance table, on the
-extracted column and leaves.
+drawn macro.
 
 .. list-table::
    :header-rows: 1
@@ -380,7 +382,10 @@ the loop armed from bench sources and the stop latch ending the write. The
 write is disarmed 1127 us after arm, 33 % more than the slowest write, the
 one after 10.5 V at ss_cold. The write steps at 10 ns, so that its trip
 falls on several steps. Each case took 290 to 366 s of CPU. Figures from
-``make erase-write`` at commit 05ed07e, extracted column and leaves:
+``make erase-write`` at commit 05ed07e, extracted column and leaves. On the
+drawn macro (commit 5f59db0) the deepest case, 10.5 V at ss_cold, starts at
+155 mV and writes back in 848 us with a stop error of +0.113 mV, 32.8 %
+inside the disarm time:
 
 .. list-table::
    :header-rows: 1
@@ -431,20 +436,23 @@ falls on several steps. Each case took 290 to 366 s of CPU. Figures from
 Performance
 -----------
 
-From ``.ci/run`` on a clean clone of commit cf079d6 with an empty HOME, which
+From ``.ci/run`` on a clean clone of commit b10850a with an empty HOME, which
 ran ``signoff run`` on each configuration. Each of signoff/alyinject.toml,
-ota.toml, comparator.toml, bias.toml, level_shifter.toml, drain_switch.toml,
-fgcell.toml and column.toml ended SIGNOFF PASS, with nothing on the pending
-list. The erase rows and the rows of the level shifter, drain switch, cell
+macro.toml, ota.toml, comparator.toml, bias.toml, level_shifter.toml,
+drain_switch.toml, fgcell.toml and column.toml ended SIGNOFF PASS, with
+nothing on the pending list. The erase rows and the rows of the level shifter, drain switch, cell
 and column are budgets of the design, not limits of the specification.
 Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors
-high), ff_hot (1.98 V, 85 C, low), vneg = -2.5 V. "Extracted column and
-leaves" is the whole circuit with the column and the other five leaves from
-their layouts (capacitance only), joined by the top, which is still a
-schematic level with estimates of the wires between its blocks. A block
-named as extracted was simulated alone from its layout. "Model" is the
-error model on block figures that the model bench
-simulated at that corner. The OTA's own bench feeds it a 7 uA bias, the low
+high), ff_hot (1.98 V, 85 C, low), vneg = -2.5 V. "Drawn macro" is the
+macro's whole layout, extracted flat (capacitance only), with the charge
+overlay on every cell and the stop path's well junctions beside it in the
+bench. "Extracted column and leaves" is a bench built from the blocks
+(loop_ac, wake), with the column and the other five leaves from their
+layouts at the deck's top level and 5 fF for the wire from the column to
+the OTA and bias, where the macro's extraction has 4.1 fF. A block named as
+extracted was simulated alone from its layout. "Model" is the error model
+on block figures that the model bench simulated at that corner, whose own
+program runs keep the schematic top around the drawn column and leaves. The OTA's own bench feeds it a 7 uA bias, the low
 end of what the bias block gives. Stretch rows are printed and gate nothing.
 
 .. list-table::
@@ -459,59 +467,59 @@ end of what the bias block gives. Stretch rows are printed and gate nothing.
      - Bench
    * - Stop error, worst of 0.9 V and 1.2 V (mV)
      - 1.5 at tt, 3 at every corner
-     - 0.14
-     - 0.10
-     - 0.19
-     - extracted column and leaves
+     - 0.15
+     - 0.11
+     - 0.20
+     - drawn macro
      - program
    * - Signed stop error, 0.9 V / 1.2 V write (mV)
      -
-     - +0.14 / +0.14
-     - +0.09 / +0.10
-     - +0.19 / +0.19
-     - extracted column and leaves
+     - +0.15 / +0.15
+     - +0.10 / +0.11
+     - +0.20 / +0.20
+     - drawn macro
      - program
    * - Stop-error sigma, 1.2 V write, 20 mismatch samples (mV)
      - 1.2
-     - 0.60
+     - 0.66
      -
      -
-     - extracted column and leaves
+     - drawn macro
      - program
    * - Stop error at 5 V/ms, worst of both writes (mV)
      - 3 (stretch)
-     - 0.33
-     - 0.37
-     - 0.28
-     - extracted column and leaves
+     - 0.34
+     - 0.39
+     - 0.29
+     - drawn macro
      - program_fast
    * - Ramp, program / program_fast (V/ms)
      -
      - 1.90 / 5.00
      - 1.24 / 4.99
      - 3.17 / 5.00
-     - extracted column and leaves
+     - drawn macro
      - program, program_fast
    * - Readback offset, drain parked (mV)
      -
      - -20.6
      - -17.7
      - -25.2
-     - extracted column and leaves
+     - drawn macro
      - program
    * - Active current, both rails (uA)
      - 700 at tt
      - 247
      - 170
      - 372
-     - extracted column and leaves
+     - drawn macro
      - program
    * - Writes ended by done / timeouts
      -
      - 2 / 0
      - 2 / 0
      - 2 / 0
-     - extracted column and leaves
+     - drawn macro
      - program
    * - Loop phase margin at -20 / 85 C (deg)
      - 55
@@ -567,7 +575,7 @@ end of what the bias block gives. Stretch rows are printed and gate nothing.
      -
      -
      - 203
-     - extracted column and leaves
+     - drawn macro
      - powerdown
    * - Level shifter, comp to drive_b at -20 / 85 C (ns)
      - 10 (budget)
@@ -600,7 +608,7 @@ end of what the bias block gives. Stretch rows are printed and gate nothing.
    * - Model against transistors, worst of both targets (mV)
      - 0.5
      - 0.03
-     - 0.03
+     - 0.02
      - 0.05
      - model, extracted column and leaves
      - model
@@ -623,19 +631,19 @@ end of what the bias block gives. Stretch rows are printed and gate nothing.
      - 509
      - 379
      - 722
-     - extracted column and leaves
+     - drawn macro
      - erase
    * - Level after 1 s at 10 V, cell 2 / cell 5 (mV)
      - 860 (budget)
      - 604 / 692
      - 541 / 612
      - 669 / 777
-     - extracted column and leaves
+     - drawn macro
      - erase
 
 The programming loop, broken at the OTA output with the drain on vneg
 (loop_ac at tt and 27 C, extracted column and leaves, from ``make plots`` at
-commit cf079d6):
+commit 5f59db0):
 
 .. image:: figures/loop_gain_tt.png
    :alt: loop gain and phase of the programming loop at tt
@@ -678,6 +686,85 @@ synchroniser, so its paths are not timed. The flow placed 264 cells and 102
 tap cells in a 100 x 100 um die on
 sky130hd, with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V)
 Liberty of the kit.
+
+Before and after drawing the macro
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each figure of the benches that instantiate the macro, before (the CI run
+of commit cf079d6, extracted column and leaves joined by the schematic top
+with its wire estimates of 5 fF on srcbus and 50 fF on cgbus and drn) and
+after (the CI run above, drawn macro). The benches built from blocks and
+the blocks' own benches do not instantiate the macro, and their figures
+are unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, before / after
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Stop error, 0.9 V write (mV)
+     - +0.143 / +0.152
+     - +0.088 / +0.100
+     - +0.190 / +0.199
+   * - Stop error, 1.2 V write (mV)
+     - +0.143 / +0.151
+     - +0.097 / +0.108
+     - +0.189 / +0.198
+   * - Stop-error sigma, 20 samples (mV)
+     - 0.595 / 0.661
+     -
+     -
+   * - Stop error at 5 V/ms, worst of both writes (mV)
+     - 0.325 / 0.340
+     - 0.371 / 0.395
+     - 0.276 / 0.287
+   * - Ramp, program (V/ms)
+     - 1.900 / 1.900
+     - 1.238 / 1.238
+     - 3.168 / 3.168
+   * - Readback offset (mV)
+     - -20.6 / -20.6
+     - -17.7 / -17.7
+     - -25.2 / -25.2
+   * - Active current (uA)
+     - 246.8 / 246.8
+     - 169.5 / 169.5
+     - 372.2 / 372.2
+   * - Power-down current (nA)
+     -
+     -
+     - 202.8 / 202.8
+   * - Erase time at 10 V (ms)
+     - 509.3 / 509.3
+     - 378.8 / 378.8
+     - 721.7 / 721.7
+   * - Level after 1 s at 10 V, cell 2 / cell 5 (mV)
+     - 604 / 692, 604 / 692
+     - 541 / 612, 541 / 612
+     - 669 / 777, 669 / 777
+   * - Read current, 0.9 V cell (nA)
+     - 0.0161 / 0.0161
+     - 0.0035 / 0.0035
+     - 0.0765 / 0.0765
+   * - Read current, 1.2 V cell (nA)
+     - 5.88 / 5.88
+     - 3.38 / 3.38
+     - 10.20 / 10.20
+   * - Charge added to cell 2 by the write of cell 5 (mV)
+     - 0.0002 / 0.0001
+     - 0.0000 / 0.0000
+     - 0.0012 / 0.0004
+
+The stop error rose by 0.008 to 0.011 mV at 2 V/ms and by 0.011 to 0.023
+mV at 5 V/ms, with the ramp, the currents and the erase unchanged. The
+model bench's own program run, on the schematic top without the wire
+estimates, still gives +0.143 mV at tt, so the rise comes with the drawn
+wiring of the top. Which of its wires sets it has not been run. The sigma
+comes from 20 samples, whose own spread is about 16 %. Our guess, not
+shown by a run, is that the flat netlist hands the fixed seeds' draws to
+other devices.
 
 Error model
 -----------
@@ -818,21 +905,21 @@ its source on vread and its drain held at 0 V by the reader.
      - 0.0161 / 5.88
      - 0.0035 / 3.38
      - 0.0765 / 10.20
-     - extracted column and leaves
+     - drawn macro
      - program
    * - Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read)
      -
      - -2.12 / -1.69
      - -2.27 / -1.92
      - -1.76 / -1.43
-     - extracted column and leaves
+     - drawn macro
      - program
    * - Charge added to cell 2 by the write of cell 5 (mV)
      -
-     - 0.0002
+     - 0.0001
      - 0.0000
-     - 0.0012
-     - extracted column and leaves
+     - 0.0004
+     - drawn macro
      - program
 
 The read curve comes from the read_curve bench, which writes cell 2 to
@@ -840,7 +927,7 @@ The read curve comes from the read_curve bench, which writes cell 2 to
 sits exactly at the target at injection bias), puts the macro to sleep and
 sweeps vcg_read from 1.30 to 1.55 V over 1 ms. At 1.5 V it reads 0.0164 and
 5.86 nA at tt, within 1.6 % and 0.3 % of the program bench's reads
-(``make plots`` at commit cf079d6, extracted column and leaves):
+(``make plots`` at commit 5f59db0, drawn macro):
 
 .. image:: figures/read_curve_tt.png
    :alt: read current of the 0.9 V and 1.2 V cells against vcg_read at tt
@@ -1003,3 +1090,4 @@ against 6.
    * - met4 top-plate contact (sidewall)
      - 6.3
      - 400
+

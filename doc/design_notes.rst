@@ -1039,3 +1039,46 @@ rows of via3 raised it to 400.7 fF (``signoff extract`` on the column
 with strips), because the strips' sides add more fringe than the sheet's
 area. The sheets stay, and cgbus's wire stays above its budget (see the
 datasheet's Area).
+
+The crossings on the drawn macro
+--------------------------------
+sweeps/crossings.toml lists the drawn macro too, so its program, erase and
+powerdown benches simulate the macro's extraction. ``sweeps/crossings.sh
+program erase powerdown`` on commit 5f59db0 ended with no failure. Both
+writes ended with done and no timeout at every crossing, and the erase
+figures are those of the drawn column to the last digit. The other benches
+of the sweep do not instantiate the macro and were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Stop error, column / macro (mV)
+     - Ramp (V/ms)
+     - Erase time (ms)
+     - Power-down (nA)
+   * - ss, 1.62 V, 85 C, R and C high
+     - 0.150 / 0.157
+     - 1.62
+     - 591.1
+     - 3.6
+   * - ff, 1.62 V, 85 C, R and C low
+     - 0.202 / 0.211
+     - 3.00
+     - 716.6
+     - 101.6
+   * - ff, 1.98 V, -20 C, R and C low
+     - 0.141 / 0.150
+     - 2.32
+     - 460.3
+     - 1.9
+   * - ss, 1.62 V, -20 C, R and C low
+     - 0.165 / 0.176
+     - 2.72
+     - 346.5
+     - 0.7
+   * - ff, 1.98 V, 85 C, R and C high
+     - 0.128 / 0.135
+     - 1.36
+     - 785.5
+     - 202.9

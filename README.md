@@ -44,35 +44,39 @@ a 100 ohm probe resistor in the cell, and its charge monitors (qmon0 to qmon7) a
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit cf079d6 with an empty HOME, which ran
-`signoff run` on each configuration in signoff/, side by side. signoff/alyinject.toml and the seven block
-configurations (ota, comparator, bias, level_shifter, drain_switch, fgcell and column) each ended SIGNOFF
-PASS, with nothing on the pending list, and all seven planted faults were caught. The corners are tt
+Every figure below is from `.ci/run` on a clean clone of commit b10850a with an empty HOME, which ran
+`signoff run` on each configuration in signoff/, side by side. signoff/alyinject.toml, the drawn macro's
+own configuration (signoff/macro.toml) and the seven block configurations (ota, comparator, bias,
+level_shifter, drain_switch, fgcell and column) each ended SIGNOFF PASS, with nothing on the pending list,
+and all eight planted faults were caught. The corners are tt
 (1.8 V, 27 C), ss_cold (1.62 V, -20 C, resistors and capacitors high) and ff_hot (1.98 V, 85 C, low), with
 vneg = -2.5 V. The sigma rows run at tt only, the power-down row at ff_hot only, as the specification names
 them. Stretch rows are printed and gate nothing. The erase rows and the rows of the level shifter, drain
 switch, cell and column are budgets of the design, held in their configurations, not limits of the
-specification.
+specification. The macro's own row holds the specification's power-down limit on the drawn macro.
 
-The six leaves and the column are drawn: the OTA, comparator, bias, level shifter (with the stop latch),
-drain switch, floating-gate cell, and the column of eight cells with its compensation capacitors. The
-Source column says what was simulated. "Extracted column and leaves" means the whole circuit with the
-column and the other five leaves from their drawn layouts (capacitance only), joined by the top, which is
-still a schematic level with estimates of the wires between its blocks (srcbus 5 fF, cgbus 50 fF, drn
-50 fF), and the charge overlay sits on every cell. "Extracted block" means that block's layout alone, in
-its own configuration. "Model" means the error model (model/) on block figures that the model bench
-simulated on the extracted column and leaves at the same corner.
+The whole macro is drawn: the six leaves (the OTA, comparator, bias, level shifter with the stop latch,
+drain switch and floating-gate cell), the column of eight cells with its compensation capacitors, and the
+top that joins them. The Source column says what was simulated. "Drawn macro" means the macro's whole
+layout, extracted flat (capacitance only), with the charge overlay on every cell and the stop path's well
+junctions beside it in the bench. "Extracted column and leaves" means a bench built from the blocks
+(loop_ac, wake), with the column and the other five leaves from their layouts at the deck's top level and
+5 fF for the wire from the column to the OTA and bias, where the macro's extraction has 4.1 fF.
+"Extracted block" means that block's layout alone, in its own configuration. "Model" means the error model (model/) on block figures that the model bench
+simulated on the extracted column and leaves at the same corner. The model bench's own program runs keep
+the schematic top around the drawn column and leaves, so its agreement row compares the model with that
+circuit.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Source | Bench |
 |---|---|---|---|---|---|---|
-| Stop error, worst of 0.9 V and 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.14 | 0.10 | 0.19 | extracted column and leaves | program |
-| Signed stop error, 0.9 V / 1.2 V write (mV) |  | +0.14 / +0.14 | +0.09 / +0.10 | +0.19 / +0.19 | extracted column and leaves | program |
-| Stop-error sigma, 1.2 V write, 20 mismatch samples (mV) | 1.2 | 0.60 |  |  | extracted column and leaves | program |
-| Stop error at 5 V/ms, worst of both writes (mV) | 3 (stretch) | 0.33 | 0.37 | 0.28 | extracted column and leaves | program_fast |
-| Ramp, program / program_fast (V/ms) |  | 1.90 / 5.00 | 1.24 / 4.99 | 3.17 / 5.00 | extracted column and leaves | program, program_fast |
-| Readback offset, drain parked (mV) |  | -20.6 | -17.7 | -25.2 | extracted column and leaves | program |
-| Active current, both rails (uA) | 700 at tt | 247 | 170 | 372 | extracted column and leaves | program |
-| Writes ended by done / timeouts |  | 2 / 0 | 2 / 0 | 2 / 0 | extracted column and leaves | program |
+| Stop error, worst of 0.9 V and 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.15 | 0.11 | 0.20 | drawn macro | program |
+| Signed stop error, 0.9 V / 1.2 V write (mV) |  | +0.15 / +0.15 | +0.10 / +0.11 | +0.20 / +0.20 | drawn macro | program |
+| Stop-error sigma, 1.2 V write, 20 mismatch samples (mV) | 1.2 | 0.66 |  |  | drawn macro | program |
+| Stop error at 5 V/ms, worst of both writes (mV) | 3 (stretch) | 0.34 | 0.39 | 0.29 | drawn macro | program_fast |
+| Ramp, program / program_fast (V/ms) |  | 1.90 / 5.00 | 1.24 / 4.99 | 3.17 / 5.00 | drawn macro | program, program_fast |
+| Readback offset, drain parked (mV) |  | -20.6 | -17.7 | -25.2 | drawn macro | program |
+| Active current, both rails (uA) | 700 at tt | 247 | 170 | 372 | drawn macro | program |
+| Writes ended by done / timeouts |  | 2 / 0 | 2 / 0 | 2 / 0 | drawn macro | program |
 | Loop phase margin at -20 / 85 C (deg) | 55 | 68.1 / 69.6 | 65.7 / 68.4 | 68.6 / 69.0 | extracted column and leaves | loop_ac |
 | Loop crossover at -20 / 85 C (MHz) |  | 10.9 / 10.8 | 8.9 / 9.0 | 13.6 / 13.6 | extracted column and leaves | loop_ac |
 | OTA unity-gain bandwidth into 2 pF at -20 / 85 C (MHz) | 25 | 37.8 / 31.3 | 36.7 / 30.9 | 37.9 / 31.3 | extracted block | ota_ac |
@@ -80,21 +84,21 @@ simulated on the extracted column and leaves at the same corner.
 | Bias start-up to 95 %, in the macro (us) | 2 | 0.018 | 0.026 | 0.015 | extracted column and leaves | wake |
 | Bias start-up to 95 %, bias alone (us) | 2 | 0.023 | 0.033 | 0.018 | extracted block | bias_start |
 | Comparator trip-point sigma at 1.2 V, 20 mismatch samples (mV) | 1.2 | 0.79 |  |  | extracted block | comparator_tran |
-| Power-down current, both rails (nA) | 500 at ff_hot |  |  | 203 | extracted column and leaves | powerdown |
+| Power-down current, both rails (nA) | 500 at ff_hot |  |  | 203 | drawn macro | powerdown |
 | Level shifter, comp to drive_b at -20 / 85 C (ns) | 10 (budget) | 0.75 / 0.71 | 1.29 / 1.11 | 0.45 / 0.45 | extracted block | level_shifter_tran |
 | Drain switch, drive_b to drn parked at -20 / 85 C (ns) | 20 (budget) | 0.62 / 0.67 | 0.67 / 0.73 | 0.58 / 0.62 | extracted block | drain_switch_tran |
 | Cell's gate share C_cg / C_T at write bias | 0.9 (budget) | 0.956 | 0.961 | 0.950 | extracted block | fgcell_ac |
 | Column's capacitance at srcbus, cell 2 at write bias (fF) | 40 (budget) | 34.8 | 33.8 | 34.9 | extracted block | column_ac |
-| Model against transistors, worst of both targets (mV) | 0.5 | 0.03 | 0.03 | 0.05 | model, extracted column and leaves | model |
+| Model against transistors, worst of both targets (mV) | 0.5 | 0.03 | 0.02 | 0.05 | model, extracted column and leaves | model |
 | Predicted stop error, worst over 0.9 to 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.18 | 0.12 | 0.24 | model | model |
 | Predicted stop error at 5 V/ms, worst over 0.9 to 1.2 V (mV) |  | 0.40 | 0.46 | 0.34 | model | model |
 | Repeatability sigma, worst over 0.9 to 1.2 V (uV, an estimate from .noise) | 340 (stretch) | 243 | 228 | 279 | model | model |
-| Erase time at vtun = 10 V, cell 5 from 1.2 V to 0.85 V (ms) | 1000 (budget) | 509 | 379 | 722 | extracted column and leaves | erase |
-| Level after 1 s at 10 V, cell 2 / cell 5 (mV) | 860 (budget) | 604 / 692 | 541 / 612 | 669 / 777 | extracted column and leaves | erase |
+| Erase time at vtun = 10 V, cell 5 from 1.2 V to 0.85 V (ms) | 1000 (budget) | 509 | 379 | 722 | drawn macro | erase |
+| Level after 1 s at 10 V, cell 2 / cell 5 (mV) | 860 (budget) | 604 / 692 | 541 / 612 | 669 / 777 | drawn macro | erase |
 | Erase time at 10 V from the model, and its difference from the bench (ms, %) |  | 508, -0.30 % | 378, -0.23 % | 719, -0.37 % | model | model |
-| Read current, 0.9 V / 1.2 V cell (nA) |  | 0.0161 / 5.88 | 0.0035 / 3.38 | 0.0765 / 10.20 | extracted column and leaves | program |
-| Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read) |  | -2.12 / -1.69 | -2.27 / -1.92 | -1.76 / -1.43 | extracted column and leaves | program |
-| Charge added to cell 2 by the write of cell 5 (mV) |  | 0.0002 | 0.0000 | 0.0012 | extracted column and leaves | program |
+| Read current, 0.9 V / 1.2 V cell (nA) |  | 0.0161 / 5.88 | 0.0035 / 3.38 | 0.0765 / 10.20 | drawn macro | program |
+| Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read) |  | -2.12 / -1.69 | -2.27 / -1.92 | -1.76 / -1.43 | drawn macro | program |
+| Charge added to cell 2 by the write of cell 5 (mV) |  | 0.0001 | 0.0000 | 0.0004 | drawn macro | program |
 
 Every erase figure rests on the tunnelling constants of the literature (Lenzlinger and Snow,
 Fowler-Nordheim Tunneling into Thermally Grown SiO2), applied to the kit's oxide thickness, and none has
@@ -107,7 +111,8 @@ slack of 0.22 ns over the slow and fast corners with a 5 % derate and a 100 ns c
 
 The model adds the comparator's trip-point offset, its delay and the stop path's delay at the write's ramp,
 and the loop's lag, each from a run of the blocks at the same corner (doc/datasheet.rst gives the
-parameters). It runs 0.03 to 0.05 mV above the transistors at every corner. The planted comparator fault
+parameters). It runs 0.03 to 0.05 mV above its own transistor runs on the schematic top at every corner,
+and 0.01 to 0.04 mV above the drawn macro. The planted comparator fault
 moves its prediction to 31.7 mV at tt in the CI's fault run. The model and the transistors move together
 under such a fault, which is why the model's own prediction has rows of its own. The model also
 integrates the tunnelling law for the erase time, from a short run of the loop and the cell at the same
@@ -196,9 +201,78 @@ bias (the macro's wires between blocks are estimates in the top's schematic unti
 The column's extraction puts 346 fF of wiring on cgbus, 292 fF of it to vss, which the plan's 250 fF
 budget for all of cgbus's wire does not cover. Most of it is met4 over the compensation units' met3
 plates as Magic's tech file counts it (84 aF/um2), so it adds to the compensation and moves no row.
-The macro's drawing reports it against that budget.
 
-Seven planted faults are [[fault]] entries, each a patch applied to a copy:
+### The drawn macro
+
+layout/alyinject.py draws the whole macro as one cell, 258.91 x 91.99 um (23,817 um2 against the
+plan's 30,000 um2). It places the column, the OTA, comparator, bias, level shifter and drain switch
+from their own draw functions by explicit coordinates, so every block in the macro is the block that
+passes DRC and LVS alone, and draws the buses between them, the met4 supply straps, the antenna diodes
+and the pins. There is no router. The column stands at the right, the core at the left, and a 15.4 um
+channel between them carries the buses and the channel's two supply straps. The bias runs along the
+bottom with its ports at the channel, the OTA sits on it with its inputs and output turned to the
+channel and its inn level with the column's srcbus, the comparator stands at the left edge beside the
+vtarg pin, and the level shifter and drain switch sit over the OTA. The macro passes DRC (KLayout's
+deck and Magic's full rules) and LVS whole, and its LEF passes signoff's lef check, in
+signoff/macro.toml, which also holds the specification's power-down limit on the drawn macro
+(macro_powerdown).
+
+![The drawn macro](doc/figures/alyinject_layout.png)
+
+The benches that instantiate the macro (program, program_fast, erase, erase_write, powerdown and
+read_curve) now simulate its whole extraction, flat, with capacitance only. loop_ac and wake still
+place the extracted column beside the extracted core at the deck's top level, with 5 fF for the wire
+between the column and the OTA and bias, and the model keeps the schematic top around the drawn column
+and leaves. signoff turns the overlay's names into the macro's (xdut.xcolumn.xcell2_fg becomes
+xdut.xcolumn_xcell2_fg), and all 34 names that the benches give under xdut reach a net of the macro's
+extraction.
+
+The wires that the macro adds to its buses, from its extraction less the column's and the blocks' own
+(`signoff extract` on commit 5f59db0):
+
+| Net | Column's wiring (fF) | Macro's own wire (fF) | Budget |
+|---|---|---|---|
+| srcbus | 23.4 | 4.1 | 5 fF from the column to the OTA and bias |
+| cgbus | 345.6 | 30.6 | 250 fF for all of cgbus's wire: over, at 376 fF |
+| drn | 36.8 | 7.8 | 150 fF for all of drn's wire: 47.3 fF with the drain switch's own |
+
+cgbus's wire stays over its budget because of the column: most of it is met4 over the compensation
+units' met3 plates as Magic's tech file counts it, 6 % on top of the 6.35 pF of compensation, and the
+loop's margin is measured with it. Drawing the units' met4 as strips raised it (doc/design_notes.rst).
+
+The inputs that reach only gates (pd, sel0 to sel7, inj_en and vtarg) each carry a kit antenna diode
+(sky130_fd_pr__diode_pw2nd_05v5) next to the pin, in spice/alyinject.spice as in the layout. vneg gets
+none, because it goes below ground. spice/alyinject.spice holds only what Magic extracts, and the top's
+wire estimates are gone. The floating gates reach no metal of the macro's own, so their antenna ratios
+stay the cell's (largest 0.98 of the limit 6, the MIM's via3).
+
+Drawing the macro moved the figures of the benches that instantiate it as below. "Column" is the CI run
+of commit cf079d6, on the extracted column and leaves joined by the schematic top with its wire estimates
+(srcbus 5 fF, cgbus 50 fF, drn 50 fF); "macro" is the CI run above, on the drawn macro. loop_ac, wake
+and the blocks' own benches do not instantiate the macro, and their figures are unchanged.
+
+| Figure, column / macro | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Stop error, worst of both writes (mV) | 0.143 / 0.152 | 0.097 / 0.108 | 0.190 / 0.199 |
+| Stop error at 5 V/ms (mV) | 0.325 / 0.340 | 0.371 / 0.395 | 0.276 / 0.287 |
+| Stop-error sigma, 20 samples (mV) | 0.595 / 0.661 | | |
+| Ramp (V/ms) | 1.900 / 1.900 | 1.238 / 1.238 | 3.168 / 3.168 |
+| Active current (uA) | 246.8 / 246.8 | 169.5 / 169.5 | 372.2 / 372.2 |
+| Power-down current (nA) | | | 202.8 / 202.8 |
+| Erase time at 10 V (ms) | 509.3 / 509.3 | 378.8 / 378.8 | 721.7 / 721.7 |
+| Read current of the 1.2 V cell (nA) | 5.88 / 5.88 | 3.38 / 3.38 | 10.20 / 10.20 |
+
+The stop error rose by 0.008 to 0.011 mV at 2 V/ms and by 0.011 to 0.023 mV at 5 V/ms. The model
+bench's own program run, on the schematic top without the wire estimates, still gives 0.143 mV at tt,
+so the rise comes with the macro's drawn wiring, not with the estimates' removal. Which of its wires
+sets it has not been run. The sigma comes from 20 samples, whose own spread is about 16 %. Our guess, not
+shown by a run, is that the flat netlist hands the fixed seeds' draws to other devices. The slowest run
+on the flat extraction, program_fast at ss_cold, takes 156 s of CPU, under the 4 minutes budgeted. The
+erase-write at 10.5 V and ss_cold, outside CI, ends as on the drawn column: cell 5 starts
+from 155 mV and is written back to 1.2 V in 848 us, 33 % inside the disarm time (`make erase-write
+VTUN=10.5 CORNER=ss_cold` on commit 5f59db0).
+
+Eight planted faults are [[fault]] entries, each a patch applied to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -209,6 +283,7 @@ Seven planted faults are [[fault]] entries, each a patch applied to a copy:
 | riser_short_of_met4 | the column's cgbus via stack stopped at met3, so the compensation units' top plates sit on a net of their own | lvs, in signoff/column.toml |
 | at_target_window_short | at_target's 5-cycle window compared with < instead of <= | sequencer_bench (1 failure) |
 | erase_keeps_flags | the written flags cleared by rst_n only, so they survive an erase | sequencer_bench (52 failures) |
+| srcbus_via_left_out | the macro's via from the column's srcbus to its riser in the channel left out, so the OTA's inn and the bias's iprog never meet the cells | lvs, in signoff/macro.toml |
 
 ![Program bench at tt](doc/figures/program_tt.png)
 
@@ -220,43 +295,56 @@ Seven planted faults are [[fault]] entries, each a patch applied to a copy:
 
 ![Erase time against vtun](doc/figures/erase_time.png)
 
-`.ci/run` took 15 min 25 s (925 s) of wall time on 8 cores for that commit, with an empty HOME and nothing else
-running, with the eight configurations side by side: alyinject 887 s, comparator 99 s, drain_switch 38 s,
-column 36 s, fgcell 31 s, level_shifter 29 s, ota 29 s and bias 26 s. The same code with the
-configurations one after another (commit 05ed07e, its `make signoff` put back to a serial loop in the
-clone) took 14 min 41 s (881 s), with the same figures. Side by side saved nothing here, because alyinject
-is the long pole and the machine was busy all through: its spec check took 724 s beside the others
-against 578 s alone. The slowest single simulation is the program deck at ss_cold: run
-again under /usr/bin/time from that CI run's deck, it took 155 s of user and 2 s of system CPU, 2.6 of the 4 CPU-minutes
-budgeted. The erase-write deck, outside CI, is slower: 290 to 366 s of CPU for each whole `signoff sim`
-with its 10 ns steps through the write.
+`.ci/run` took 22 min 53 s (1373 s) of wall time on 8 cores for that commit, with an empty HOME, the nine
+configurations side by side: alyinject 1322 s, comparator 148 s, macro 94 s, drain_switch 58 s, column
+54 s, fgcell 49 s, ota 45 s, level_shifter 44 s and bias 42 s. Two one-thread jobs outside CI (`make plots`
+and an erase-write) shared the machine for its first 20 minutes. On the drawn column (commit cf079d6, nothing
+else running) it took 15 min 25 s, alyinject 887 s: alyinject's spec check grew from 724 to 1128 s. The
+slowest single simulations are the program and program_fast decks at ss_cold on the flat extraction: run
+again under /usr/bin/time from that CI run's decks, they took 152 and 153 s of user and 2.4 s of system
+CPU, 2.6 of the 4 CPU-minutes budgeted (155 s on the drawn column). The erase-write deck, outside CI, is
+slower: 290 to 366 s of CPU for each whole `signoff sim` with its 10 ns steps through the write on the
+drawn column, and 587 s for the 10.5 V case at ss_cold on the drawn macro, which shared the machine with CI.
 
-`make plots` makes the program, loop-gain and read-curve plots from fresh tt runs on the extracted column
-and leaves, the model's stop error and erase time against target and vtun from the model bench at every
-corner, and the layout pictures from the built GDS. The plots committed here were made at commit cf079d6.
-`make crossings` runs each block's shortest bench, the column's, and the program and erase benches at
-the crossed corners (slow and hot at the low supply, fast and hot at the low supply, fast and cold at the
-high supply, and slow and fast silicon against the other resistor and capacitor corner). At commit
-32f0d8d every run ended with its figures and nothing failed: both writes done at every crossing with a
-stop error of at most 0.21 mV, a loop margin of at least 58.3 degrees (slow silicon with low resistors
-and capacitors, -20 C), and column_ac between 33.8 and 34.9 fF. doc/design_notes.rst has the tables.
+`make plots` makes the program and read-curve plots from fresh tt runs on the drawn macro, the loop-gain
+plot from loop_ac on the extracted column and leaves, the model's stop error and erase time against
+target and vtun from the model bench at every corner, and the layout pictures from the built GDS. The
+plots committed here were made at commit 5f59db0. `make crossings` runs each block's shortest bench, the
+column's, and the program, erase and powerdown benches at the crossed corners (slow and hot at the low
+supply, fast and hot at the low supply, fast and cold at the high supply, and slow and fast silicon
+against the other resistor and capacitor corner). At commit 32f0d8d, on the drawn column, every run ended
+with its figures and nothing failed: a loop margin of at least 58.3 degrees (slow silicon with low
+resistors and capacitors, -20 C) and column_ac between 33.8 and 34.9 fF. At commit 5f59db0 the program,
+erase and powerdown benches ran again on the drawn macro with no failure: both writes done at every
+crossing with a stop error of at most 0.21 mV, the erase unchanged, and at most 203 nA asleep.
+doc/design_notes.rst has the tables.
 
 ## Pins
 
-| Pin | Direction | Use |
-|---|---|---|
-| vdd, vss | supply | 1.62 to 1.98 V |
-| vneg | supply | injection rail, -2.5 V |
-| vtarg | analog in | target for V_cg, 0.9 to 1.2 V |
-| vcg_read | analog in | control-gate level of every cell that is not being written (1.5 V) |
-| vread | analog in | source of every read pFET (0.55 V) |
-| iout[7:0] | analog out | read currents, drains of the read pFETs |
-| vtun | analog in | tunnelling well of the eight cells: 0 V in use, 10 V (at most 10.5 V) during an erase |
-| pd | digital in | power-down, high in sleep |
-| sel[7:0] | digital in | one-hot cell select |
-| inj_en | digital in | arms injection; low clears the stop latch |
-| stopped | digital out | stop latch state, held while inj_en is high. While inj_en is low it follows comp, with a pulse of about 5 ns at wake |
-| erase | digital in, sequencer | high for the whole erase; puts the macro to sleep and clears every written flag without the clock |
+Every pin sits on the macro's edge, on its own metal, one above each cell for iout and one below each
+cell for sel. The LEF (`make views`) gives each pin's rectangle.
+
+| Pin | Direction | Use | Edge | Metal |
+|---|---|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V | bottom and top, two straps each | met4 |
+| vneg | supply | injection rail, -2.5 V | top, over the drain switch | met4 |
+| vtarg | analog in | target for V_cg, 0.9 to 1.2 V | left | met3 |
+| vcg_read | analog in | control-gate level of every cell that is not being written (1.5 V) | left | met3 |
+| vread | analog in | source of every read pFET (0.55 V) | left | met3 |
+| iout[7:0] | analog out | read currents, drains of the read pFETs | top | met3 |
+| vtun | analog in | tunnelling well of the eight cells: 0 V in use, 10 V (at most 10.5 V) during an erase | right, along the tunnelling well | met4 |
+| pd | digital in | power-down, high in sleep | bottom | met2 |
+| sel[7:0] | digital in | one-hot cell select | bottom | met2 |
+| inj_en | digital in | arms injection; low clears the stop latch | bottom | met2 |
+| stopped | digital out | stop latch state, held while inj_en is high. While inj_en is low it follows comp, with a pulse of about 5 ns at wake | bottom | met2 |
+| erase | digital in, sequencer | high for the whole erase; puts the macro to sleep and clears every written flag without the clock | sequencer's | |
+
+pd, sel[7:0], inj_en and vtarg each carry a kit antenna diode inside the macro. For a chip, the views
+are build/layout/alyinject.gds and build/layout/alyinject.lef (`make views`, which builds both from the
+layout scripts, the LEF by Magic from the GDS), the port-only rtl/alyinject_blackbox.v, and
+spice/alyinject.spice with the blocks' netlists. The LEF obstructs met1 to met4 over the whole macro and
+met5 over the column, where the GDS also keeps met5 fill out, so no chip wire passes over a floating
+gate. doc/datasheet.rst (Integration) gives each pin's place, the straps and the antenna areas.
 
 The sequencer (rtl/sequencer.sv) drives pd, sel and inj_en from a 10 MHz clock and adds
 busy, done, at_target, timeout and refused. A written cell takes another write only with
@@ -280,7 +368,7 @@ into build/venv.
 | `make erase-write VTUN=10.5 CORNER=ss_cold` | writes cell 5 to 1.2 V, erases the column for 1 s at VTUN (10 V unless given), then writes cell 5 to 1.2 V again from its erased level, outside CI |
 | `make test` | the test command: builds everything (the layouts too), runs the unit tests, the sequencer's Icarus testbench and reset test, and `signoff run` on each configuration in signoff/, side by side, with each one's verdict and wall time at the end |
 | `make bench BENCH=loop_ac CORNER=ff_hot` | one bench at one corner |
-| `make layout` | builds the six leaves' and the column's GDS in build/layout from the layout scripts |
+| `make layout` | builds the six leaves', the column's and the macro's GDS in build/layout from the layout scripts |
 | `make views` | builds the macro's GDS and, from it by Magic, its LEF abstract in build/layout, for a chip's flow with the port-only rtl/alyinject_blackbox.v |
 | `make plots` | remakes the plots in doc/figures from fresh tt runs, the model at every corner (stop error and erase time) and the built GDS |
 | `make crossings` | each block's shortest bench at the crossed corners, outside CI |
