@@ -3,8 +3,9 @@
 import klayout.db as db
 
 from layout import bias, column, comparator, drain_switch, level_shifter, ota
-from layout.column import cell_pins
-from layout.devices import LICON, MCON, box, label
+from layout.column import cell_pins, port
+from layout.devices import LICON, MCON, box
+from layout.fgcell import hwire, vwire
 
 # Floorplan (um)
 LEFT = 3.0          # vss strap, vtarg and the cgbus riser to the comparator
@@ -40,16 +41,6 @@ REFERENCE_Y = {"vcg_read": 6.0, "vread": 7.5}
 
 # Antenna diode: n+ diffusion in the substrate
 DIODE_SIDE = 0.58
-
-
-def hbar(cell, metal, x0, x1, y, width):
-    left, right = sorted((x0, x1))
-    return box(cell, metal, left, y - width / 2, right, y + width / 2)
-
-
-def vbar(cell, metal, x, y0, y1, width):
-    bottom, top = sorted((y0, y1))
-    return box(cell, metal, x - width / 2, bottom, x + width / 2, top)
 
 
 # Via cut, its size and the landing pads below and above it
@@ -94,11 +85,6 @@ def antenna_diode(cell, x, y):
     box(cell, "li", x - 0.17, y - 0.17, x + 0.17, y + 0.17)
     box(cell, "mcon", x - MCON / 2, y - MCON / 2, x + MCON / 2, y + MCON / 2)
     return box(cell, "met1", x - 0.16, y - 0.16, x + 0.16, y + 0.16)
-
-
-def edge_pin(cell, metal, name, pin):
-    box(cell, metal, pin.left, pin.bottom, pin.right, pin.top)
-    label(cell, metal, name, pin.center().x, pin.center().y, pin)
 
 
 def draw(layout):
@@ -157,7 +143,7 @@ def draw(layout):
     def from_column(name, x):
         """The column's met1 bus carried left to x."""
         y, width = bus(name)
-        hbar(top, "met1", x, col_box.left + 0.3, y, width)
+        hwire(top, "met1", x, col_box.left + 0.3, y, width)
         return y
 
     def pin_stub(pins, name, x, width=None):
@@ -165,13 +151,13 @@ def draw(layout):
         metal, pin = pins[name]
         y = pin.center().y
         edge = pin.right - 0.1 if x > pin.right else pin.left + 0.1
-        hbar(top, metal, edge, x, y, width or pin.height())
+        hwire(top, metal, edge, x, y, width or pin.height())
         return y
 
     def down_from(pins, name, y):
         """A met2 line from a pin on a block's top or bottom edge to y."""
         _, pin = pins[name]
-        vbar(top, "met2", pin.center().x, y, pin.center().y, pin.width())
+        vwire(top, "met2", pin.center().x, y, pin.center().y, pin.width())
         return pin.center().x
 
     def turn(x, y):
@@ -180,9 +166,9 @@ def draw(layout):
     # Power straps, each with a pin at the bottom and top edges
     for name, x, strap in (("vss", left_vss_x, 1.5), ("vdd", mid_x, STRAP), ("vdd", vdd_x, STRAP),
                            ("vss", vss_x, STRAP)):
-        vbar(top, "met4", x, 0, height, strap)
-        edge_pin(top, "met4", name, db.DBox(x - strap / 2, 0, x + strap / 2, PIN_DEPTH))
-        edge_pin(top, "met4", name, db.DBox(x - strap / 2, height - PIN_DEPTH, x + strap / 2, height))
+        vwire(top, "met4", x, 0, height, strap)
+        port(top, "met4", name, db.DBox(x - strap / 2, 0, x + strap / 2, PIN_DEPTH))
+        port(top, "met4", name, db.DBox(x - strap / 2, height - PIN_DEPTH, x + strap / 2, height))
 
     # srcbus: the column's tap, the OTA's inn and the bias's iprog, narrow on met2
     x = riser["srcbus"]
@@ -190,7 +176,7 @@ def draw(layout):
     via(top, x, y, "met1", "met2")
     pin_stub(ota_pins, "inn", x + 0.07, 0.14)
     iprog_y = pin_stub(bias_pins, "iprog", x + 0.07, 0.14)
-    vbar(top, "met2", x, iprog_y - 0.07, y, 0.14)
+    vwire(top, "met2", x, iprog_y - 0.07, y, 0.14)
 
     # cgbus: OTA out and the column, then over the OTA, down between the
     # comparator and the OTA, under the comparator to its inp
@@ -198,48 +184,48 @@ def draw(layout):
     y_column = from_column("cgbus", x)
     via(top, x, y_column, "met1", "met3")
     out_y = pin_stub(ota_pins, "out", x + 0.15)
-    vbar(top, "met3", x, out_y - 0.15, stop["cgbus"], 0.3)
+    vwire(top, "met3", x, out_y - 0.15, stop["cgbus"], 0.3)
     turn(x, stop["cgbus"])
-    hbar(top, "met2", gap_riser["cgbus"], x, stop["cgbus"], 0.3)
+    hwire(top, "met2", gap_riser["cgbus"], x, stop["cgbus"], 0.3)
     turn(gap_riser["cgbus"], stop["cgbus"])
-    vbar(top, "met3", gap_riser["cgbus"], low["cgbus"], stop["cgbus"], 0.3)
+    vwire(top, "met3", gap_riser["cgbus"], low["cgbus"], stop["cgbus"], 0.3)
     turn(gap_riser["cgbus"], low["cgbus"])
     cg_left = LEFT - 0.9
-    hbar(top, "met2", cg_left, gap_riser["cgbus"], low["cgbus"], 0.3)
+    hwire(top, "met2", cg_left, gap_riser["cgbus"], low["cgbus"], 0.3)
     turn(cg_left, low["cgbus"])
     _, inp = comp_pins["inp"]
-    vbar(top, "met3", cg_left, low["cgbus"], inp.center().y, 0.3)
+    vwire(top, "met3", cg_left, low["cgbus"], inp.center().y, 0.3)
     turn(cg_left, inp.center().y)
-    hbar(top, "met2", cg_left, inp.left + 0.1, inp.center().y, inp.height())
+    hwire(top, "met2", cg_left, inp.left + 0.1, inp.center().y, inp.height())
 
     # Bias currents: up the channel, over the OTA, down between the comparator and the OTA
     for name in ("comp_ibias", "ota_ibias"):
         x = riser[name]
         y = pin_stub(bias_pins, name, x)
         turn(x, y)
-        vbar(top, "met3", x, y, stop[name], 0.3)
+        vwire(top, "met3", x, y, stop[name], 0.3)
         turn(x, stop[name])
-        hbar(top, "met2", gap_riser[name], x, stop[name], 0.3)
+        hwire(top, "met2", gap_riser[name], x, stop[name], 0.3)
         turn(gap_riser[name], stop[name])
     x = gap_riser["comp_ibias"]
-    vbar(top, "met3", x, low["comp_ibias"], stop["comp_ibias"], 0.3)
+    vwire(top, "met3", x, low["comp_ibias"], stop["comp_ibias"], 0.3)
     turn(x, low["comp_ibias"])
     comp_ibias_x = down_from(comp_pins, "ibias", low["comp_ibias"])
-    hbar(top, "met2", comp_ibias_x - 0.15, x, low["comp_ibias"], 0.3)
+    hwire(top, "met2", comp_ibias_x - 0.15, x, low["comp_ibias"], 0.3)
     x = gap_riser["ota_ibias"]
     _, ota_ibias = ota_pins["ibias"]
-    vbar(top, "met3", x, ota_ibias.center().y, stop["ota_ibias"], 0.3)
-    hbar(top, "met3", x - 0.15, ota_ibias.left + 0.1, ota_ibias.center().y, ota_ibias.height())
+    vwire(top, "met3", x, ota_ibias.center().y, stop["ota_ibias"], 0.3)
+    hwire(top, "met3", x - 0.15, ota_ibias.left + 0.1, ota_ibias.center().y, ota_ibias.height())
 
     # vsref: under the bias from its pin to the channel, up to the OTA's inp
     x = riser["vsref"]
     vsref_y = BOTTOM - 1.0
     vsref_x = down_from(bias_pins, "vsref", vsref_y - 0.15)
-    hbar(top, "met2", vsref_x - 0.15, x, vsref_y, 0.3)
+    hwire(top, "met2", vsref_x - 0.15, x, vsref_y, 0.3)
     turn(x, vsref_y)
     inp_y = pin_stub(ota_pins, "inp", x)
     turn(x, inp_y)
-    vbar(top, "met3", x, vsref_y, inp_y, 0.3)
+    vwire(top, "met3", x, vsref_y, inp_y, 0.3)
 
     # References: from the column over the bias to the left edge, on met3
     for name in ("vread", "vcg_read"):
@@ -247,9 +233,9 @@ def draw(layout):
         y = from_column(name, x)
         via(top, x, y, "met1", "met3")
         line_y = bias_box.bottom + REFERENCE_Y[name]
-        vbar(top, "met3", x, line_y, y, 0.3)
-        hbar(top, "met3", 0, x + 0.15, line_y, 0.3)
-        edge_pin(top, "met3", name, db.DBox(0, line_y - 0.15, PIN_DEPTH, line_y + 0.15))
+        vwire(top, "met3", x, line_y, y, 0.3)
+        hwire(top, "met3", 0, x + 0.15, line_y, 0.3)
+        port(top, "met3", name, db.DBox(0, line_y - 0.15, PIN_DEPTH, line_y + 0.15))
 
     # drn: up from the drain switch, over to the channel, down to the column, wide
     x = riser["drn"]
@@ -257,34 +243,34 @@ def draw(layout):
     via(top, x, y, "met1", "met3")
     _, drn = ds_pins["drn"]
     drn_y = drn.top + 0.8
-    vbar(top, "met2", drn.center().x, drn.bottom, drn_y + 0.3, drn.width())
-    hbar(top, "met2", drn.left, x + 0.3, drn_y, 0.6)
+    vwire(top, "met2", drn.center().x, drn.bottom, drn_y + 0.3, drn.width())
+    hwire(top, "met2", drn.left, x + 0.3, drn_y, 0.6)
     turn(x, drn_y)
-    vbar(top, "met3", x, y, drn_y, 0.6)
+    vwire(top, "met3", x, y, drn_y, 0.6)
 
     # pd, inj_en and stopped: from their blocks to the channel and down to
     # their pins on the bottom edge, each with its antenna diode but stopped
     for name in ("inj_en", "stopped"):
         pin_x = down_from(ls_pins, name, stop[name] - 0.15)
-        hbar(top, "met2", pin_x - 0.15, riser[name], stop[name], 0.3)
+        hwire(top, "met2", pin_x - 0.15, riser[name], stop[name], 0.3)
     _, ota_pd = ota_pins["pd"]
     turn(ota_pd.center().x, ota_pd.center().y)
-    vbar(top, "met3", ota_pd.center().x, ota_pd.center().y, stop["pd"], 0.3)
+    vwire(top, "met3", ota_pd.center().x, ota_pd.center().y, stop["pd"], 0.3)
     turn(ota_pd.center().x, stop["pd"])
-    hbar(top, "met2", gap_riser["pd"], riser["pd"], stop["pd"], 0.3)
+    hwire(top, "met2", gap_riser["pd"], riser["pd"], stop["pd"], 0.3)
     pd_y = pin_stub(bias_pins, "pd", riser["pd"])
     turn(riser["pd"], pd_y)
     for name in ("pd", "stopped", "inj_en"):
         x = riser[name]
         turn(x, stop[name])
-        vbar(top, "met3", x, 2.4, stop[name], 0.3)
+        vwire(top, "met3", x, 2.4, stop[name], 0.3)
         turn(x, 2.4)
-        vbar(top, "met2", x, 0, 2.4, 0.3)
-        edge_pin(top, "met2", name, db.DBox(x - 0.15, 0, x + 0.15, PIN_DEPTH))
+        vwire(top, "met2", x, 0, 2.4, 0.3)
+        port(top, "met2", name, db.DBox(x - 0.15, 0, x + 0.15, PIN_DEPTH))
         if name != "stopped":
             pad = antenna_diode(top, x - 0.5, 1.5)
             via(top, x, 1.5, "met1", "met2")
-            hbar(top, "met1", x, pad.center().x, 1.5, 0.32)
+            hwire(top, "met1", x, pad.center().x, 1.5, 0.32)
 
     # pd and comp over the comparator, in the top margin
     _, comp_pd = comp_pins["pd"]
@@ -294,31 +280,31 @@ def draw(layout):
     out_top = comp_box.top + 1.2
     x = gap_riser["pd"]
     turn(x, stop["pd"])
-    vbar(top, "met3", x, stop["pd"], pd_top, 0.3)
+    vwire(top, "met3", x, stop["pd"], pd_top, 0.3)
     turn(x, pd_top)
-    hbar(top, "met2", comp_pd.center().x, x, pd_top, 0.3)
+    hwire(top, "met2", comp_pd.center().x, x, pd_top, 0.3)
     turn(comp_pd.center().x, pd_top)
-    vbar(top, "met3", comp_pd.center().x, comp_pd.bottom + 0.1, pd_top, 0.3)
+    vwire(top, "met3", comp_pd.center().x, comp_pd.bottom + 0.1, pd_top, 0.3)
     turn(comp_pd.center().x, comp_pd.center().y)
     x = gap_riser["comp"]
     turn(comp_out.center().x, comp_out.center().y)
-    vbar(top, "met3", comp_out.center().x, comp_out.bottom + 0.1, out_top, 0.3)
+    vwire(top, "met3", comp_out.center().x, comp_out.bottom + 0.1, out_top, 0.3)
     turn(comp_out.center().x, out_top)
-    hbar(top, "met2", comp_out.center().x, x, out_top, 0.3)
+    hwire(top, "met2", comp_out.center().x, x, out_top, 0.3)
     turn(x, out_top)
-    vbar(top, "met3", x, ls_comp.center().y, out_top, 0.3)
+    vwire(top, "met3", x, ls_comp.center().y, out_top, 0.3)
     turn(x, ls_comp.center().y)
-    hbar(top, "met2", x, ls_comp.left + 0.1, ls_comp.center().y, ls_comp.height())
+    hwire(top, "met2", x, ls_comp.left + 0.1, ls_comp.center().y, ls_comp.height())
 
     # vtarg: a pin on the left edge below the comparator, up to its inn
     _, inn = comp_pins["inn"]
     vtarg_x = 1.2
     vtarg_y = bias_box.bottom + 12.0
-    edge_pin(top, "met3", "vtarg", db.DBox(0, vtarg_y - 0.15, PIN_DEPTH, vtarg_y + 0.15))
-    hbar(top, "met3", 0, vtarg_x + 1.2, vtarg_y, 0.37)
-    vbar(top, "met3", vtarg_x, vtarg_y - 0.15, inn.center().y, 0.3)
+    port(top, "met3", "vtarg", db.DBox(0, vtarg_y - 0.15, PIN_DEPTH, vtarg_y + 0.15))
+    hwire(top, "met3", 0, vtarg_x + 1.2, vtarg_y, 0.37)
+    vwire(top, "met3", vtarg_x, vtarg_y - 0.15, inn.center().y, 0.3)
     turn(vtarg_x, inn.center().y)
-    hbar(top, "met2", vtarg_x, inn.left + 0.1, inn.center().y, inn.height())
+    hwire(top, "met2", vtarg_x, inn.left + 0.1, inn.center().y, inn.height())
     antenna_diode(top, vtarg_x + 1.2, vtarg_y)
     via(top, vtarg_x + 1.2, vtarg_y, "met1", "met3")
 
@@ -326,40 +312,40 @@ def draw(layout):
     _, drive = ls_pins["drive"]
     _, ds_drive = ds_pins["drive"]
     mid = (ls_box.right + ds_box.left) / 2
-    hbar(top, "met2", drive.right - 0.1, mid, drive.center().y, 0.3)
-    vbar(top, "met2", mid, drive.center().y, ds_drive.center().y, 0.3)
-    hbar(top, "met2", mid, ds_drive.left + 0.1, ds_drive.center().y, 0.3)
+    hwire(top, "met2", drive.right - 0.1, mid, drive.center().y, 0.3)
+    vwire(top, "met2", mid, drive.center().y, ds_drive.center().y, 0.3)
+    hwire(top, "met2", mid, ds_drive.left + 0.1, ds_drive.center().y, 0.3)
     _, drive_b = ls_pins["drive_b"]
     _, ds_drive_b = ds_pins["drive_b"]
     jog = mid - 0.9
-    hbar(top, "met2", drive_b.right - 0.1, jog, drive_b.center().y, 0.3)
+    hwire(top, "met2", drive_b.right - 0.1, jog, drive_b.center().y, 0.3)
     turn(jog, drive_b.center().y)
-    vbar(top, "met3", jog, drive_b.center().y, ds_drive_b.center().y, 0.3)
+    vwire(top, "met3", jog, drive_b.center().y, ds_drive_b.center().y, 0.3)
     turn(jog, ds_drive_b.center().y)
-    hbar(top, "met2", jog, ds_drive_b.left + 0.1, ds_drive_b.center().y, 0.3)
+    hwire(top, "met2", jog, ds_drive_b.left + 0.1, ds_drive_b.center().y, 0.3)
 
     # vneg: the level shifter's and drain switch's, up to its pin on the top edge
     vneg_x = mid + 1.0
     _, ls_vneg = ls_pins["vneg"]
     _, ds_vneg = ds_pins["vneg"]
-    hbar(top, "met2", ls_vneg.right - 0.1, vneg_x, ls_vneg.center().y, 0.3)
+    hwire(top, "met2", ls_vneg.right - 0.1, vneg_x, ls_vneg.center().y, 0.3)
     via(top, vneg_x, ls_vneg.center().y, "met2", "met4")
     turn(ds_vneg.right + 0.3, ds_vneg.center().y)
-    hbar(top, "met2", ds_vneg.right - 0.1, ds_vneg.right + 0.3, ds_vneg.center().y, 0.3)
-    hbar(top, "met3", vneg_x, ds_vneg.right + 0.3, ds_vneg.center().y, 0.4)
-    vbar(top, "met3", vneg_x, ls_vneg.center().y, ds_vneg.center().y, 0.5)
-    vbar(top, "met4", vneg_x, ls_vneg.center().y, height, 1.0)
-    edge_pin(top, "met4", "vneg", db.DBox(vneg_x - 0.5, height - PIN_DEPTH, vneg_x + 0.5, height))
+    hwire(top, "met2", ds_vneg.right - 0.1, ds_vneg.right + 0.3, ds_vneg.center().y, 0.3)
+    hwire(top, "met3", vneg_x, ds_vneg.right + 0.3, ds_vneg.center().y, 0.4)
+    vwire(top, "met3", vneg_x, ls_vneg.center().y, ds_vneg.center().y, 0.5)
+    vwire(top, "met4", vneg_x, ls_vneg.center().y, height, 1.0)
+    port(top, "met4", "vneg", db.DBox(vneg_x - 0.5, height - PIN_DEPTH, vneg_x + 0.5, height))
 
     # Supplies to the channel's straps on met1
     def to_strap(y, x_from, strap_x):
-        hbar(top, "met1", x_from, strap_x, y, 0.4)
+        hwire(top, "met1", x_from, strap_x, y, 0.4)
         via(top, strap_x, y, "met1", "met4")
 
     def met1_out(pin):
         """A met2 pin on a right edge taken down to met1 just outside it."""
         via(top, pin.right + 0.3, pin.center().y, "met1", "met2")
-        hbar(top, "met2", pin.right - 0.1, pin.right + 0.3, pin.center().y, 0.3)
+        hwire(top, "met2", pin.right - 0.1, pin.right + 0.3, pin.center().y, 0.3)
         return pin.right + 0.3
 
     to_strap(from_column("vss", vss_x), col_box.left, vss_x)
@@ -376,7 +362,7 @@ def draw(layout):
     to_strap(ds_vdd.center().y, met1_out(ds_vdd), vdd_x)
     _, ls_vss = ls_pins["vss"]
     ls_vss_y = stop[STOP_LINES[-1]] - 0.8
-    vbar(top, "met1", ls_vss.center().x, ls_vss_y, ls_vss.top, 0.4)
+    vwire(top, "met1", ls_vss.center().x, ls_vss_y, ls_vss.top, 0.4)
     to_strap(ls_vss_y, ls_vss.center().x, vss_x)
 
     # vdd of the comparator, OTA and level shifter to the middle strap on
@@ -385,36 +371,36 @@ def draw(layout):
     y = comp_vdd.bottom - 0.45
     down_from(comp_pins, "vdd", y)
     via(top, comp_vdd.center().x, y, "met2", "met4")
-    hbar(top, "met4", comp_vdd.center().x, vdd_x, y, 0.8)
+    hwire(top, "met4", comp_vdd.center().x, vdd_x, y, 0.8)
     _, ota_vdd = ota_pins["vdd"]
     x = ota_vdd.left - 0.5
-    hbar(top, "met2", x, ota_vdd.right - 0.1, ota_vdd.center().y, ota_vdd.height())
+    hwire(top, "met2", x, ota_vdd.right - 0.1, ota_vdd.center().y, ota_vdd.height())
     via(top, x, ota_vdd.center().y, "met2", "met4")
-    hbar(top, "met4", mid_x, x, ota_vdd.center().y, 0.8)
+    hwire(top, "met4", mid_x, x, ota_vdd.center().y, 0.8)
     _, ls_vdd = ls_pins["vdd"]
     y = ls_vdd.top + 0.5
-    vbar(top, "met2", ls_vdd.center().x, ls_vdd.bottom, y, ls_vdd.width())
+    vwire(top, "met2", ls_vdd.center().x, ls_vdd.bottom, y, ls_vdd.width())
     via(top, ls_vdd.center().x, y, "met2", "met4")
-    hbar(top, "met4", mid_x, ls_vdd.center().x, y, 0.8)
+    hwire(top, "met4", mid_x, ls_vdd.center().x, y, 0.8)
 
     # The left vss strap joins the channel's on a met1 rail along the bottom
     rail_y = BOTTOM - 0.45
-    hbar(top, "met1", left_vss_x, vss_x, rail_y, 0.4)
+    hwire(top, "met1", left_vss_x, vss_x, rail_y, 0.4)
     via(top, left_vss_x, rail_y, "met1", "met4")
     via(top, vss_x, rail_y, "met1", "met4")
     _, comp_vss = comp_pins["vss"]
     via(top, left_vss_x, comp_vss.center().y, "met1", "met4")
-    hbar(top, "met1", left_vss_x, comp_vss.left + 0.1, comp_vss.center().y, comp_vss.height())
+    hwire(top, "met1", left_vss_x, comp_vss.left + 0.1, comp_vss.center().y, comp_vss.height())
 
     # sel: down from the column to the bottom edge, each with its antenna diode
     for index in range(column.CELLS):
         name = f"sel{index}"
         _, pin = col_pins[name]
         x = pin.center().x
-        vbar(top, "met2", x, 0, pin.top, pin.width())
-        edge_pin(top, "met2", name, db.DBox(pin.left, 0, pin.right, PIN_DEPTH))
+        vwire(top, "met2", x, 0, pin.top, pin.width())
+        port(top, "met2", name, db.DBox(pin.left, 0, pin.right, PIN_DEPTH))
         pad = antenna_diode(top, x + 1.0, 1.6)
-        hbar(top, "met1", x, pad.center().x, 1.6, 0.32)
+        hwire(top, "met1", x, pad.center().x, 1.6, 0.32)
         via(top, x, 1.6, "met1", "met2")
 
     # iout: up from each cell to the top edge, on met3 at the edge
@@ -422,16 +408,16 @@ def draw(layout):
         name = f"iout{index}"
         _, pin = col_pins[name]
         x = pin.center().x
-        vbar(top, "met2", x, pin.bottom, height - 1.6, pin.width())
+        vwire(top, "met2", x, pin.bottom, height - 1.6, pin.width())
         turn(x, height - 1.6)
-        vbar(top, "met3", x, height - 1.6, height, 0.37)
-        edge_pin(top, "met3", name, db.DBox(x - 0.185, height - PIN_DEPTH, x + 0.185, height))
+        vwire(top, "met3", x, height - 1.6, height, 0.37)
+        port(top, "met3", name, db.DBox(x - 0.185, height - PIN_DEPTH, x + 0.185, height))
 
     # vtun: the column's bus out past the cgbus riser to the right edge, on met4
     y, _ = bus("vtun")
     x = col_box.left + column.CELLS * column.PITCH
-    hbar(top, "met1", x - 0.3, x + 3.0, y, 0.29)
+    hwire(top, "met1", x - 0.3, x + 3.0, y, 0.29)
     via(top, x + 3.0, y, "met1", "met4")
-    hbar(top, "met4", x + 3.0, width, y, 1.0)
-    edge_pin(top, "met4", "vtun", db.DBox(width - PIN_DEPTH, y - 0.5, width, y + 0.5))
+    hwire(top, "met4", x + 3.0, width, y, 1.0)
+    port(top, "met4", "vtun", db.DBox(width - PIN_DEPTH, y - 0.5, width, y + 0.5))
     return top
