@@ -43,13 +43,15 @@ def loop_plot(table, target):
         rows = np.loadtxt(stream, ndmin=2)
     columns = dict(zip(names, rows.T))
     frequency, magnitude, phase = columns["frequency"], columns["loop_db"], columns["loop_deg"]
+    vcg = columns["vcg"][0]
     crossing = np.interp(0, -magnitude, frequency)
     margin = 180 + np.interp(crossing, frequency, phase) - 360 * np.floor(phase[0] / 360 + 0.5)
     figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True)
     axes[0].semilogx(frequency, magnitude)
     axes[0].axhline(0, color="grey", linewidth=0.5)
     axes[0].set_ylabel("loop gain (dB)")
-    axes[0].set_title(f"Programming loop at tt and 27 C, extracted column and leaves\ncrossover {crossing / 1e6:.1f} MHz, phase margin {margin:.0f} deg", fontsize=10)
+    axes[0].set_title(f"Programming loop at tt and 27 C, extracted column and leaves, V_cg {vcg:.2f} V (lowest margin)\n"
+                      f"crossover {crossing / 1e6:.1f} MHz, phase margin {margin:.0f} deg", fontsize=10)
     axes[1].semilogx(frequency, phase)
     axes[1].set_ylabel("phase (deg)")
     axes[1].set_xlabel("frequency (Hz)")

@@ -28,8 +28,8 @@ FAST_SLOPE = 5e3
 # so slower drift counts as offset, not as repeatability
 NOISE_FROM_HZ = 100
 
-# Where the loop noise run must find cgbus, V
-LOOP_NOISE_RANGE = (0.8, 1.3)
+# How close to its target the loop noise run must find cgbus, V
+LOOP_NOISE_TOLERANCE = 2e-3
 
 PROGRAM_PLAN = [(2, "09"), (5, "12")]
 TARGET_LABELS = {"09": error.TARGET_LOW, "12": error.TARGET_HIGH}
@@ -78,15 +78,15 @@ def cell(setup):
     return found["ccg_ff"] * 1e-15, found["gate_share"]
 
 
-def loop_noise(setup, crossover):
-    """V_cg noise of the closed loop, from NOISE_FROM_HZ to the loop's crossover, and cgbus's level."""
-    log = setup.folder / "loop_noise" / "loop_noise.log"
-    found = loop_deck(setup, "loop_noise", "loop_noise.control", noise_from=NOISE_FROM_HZ, noise_to=crossover)
-    if not LOOP_NOISE_RANGE[0] < found["cgbus_v"] < LOOP_NOISE_RANGE[1]:
-        raise SimulationError(f"loop_noise: cgbus sits at {found['cgbus_v']:.4f} V, outside "
-                              f"{LOOP_NOISE_RANGE[0]} to {LOOP_NOISE_RANGE[1]} V")
-    kept, left_out = noise_contributions(log.read_text(errors="replace"), "loop_noise")
-    return kept, left_out, found["cgbus_v"]
+def loop_noise(setup, label, target, crossover):
+    """V_cg noise of the closed loop with cgbus at the target, from NOISE_FROM_HZ to the loop's crossover."""
+    name = f"loop_noise_{label}"
+    found = loop_deck(setup, name, "loop_noise.control", noise_from=NOISE_FROM_HZ, noise_to=crossover,
+                      noise_vcg=target)
+    if abs(found["cgbus_v"] - target) > LOOP_NOISE_TOLERANCE:
+        raise SimulationError(f"{name}: cgbus sits at {found['cgbus_v']:.4f} V, not at {target} V")
+    kept, left_out = noise_contributions((setup.folder / name / f"{name}.log").read_text(errors="replace"), name)
+    return kept, left_out
 
 
 def noise_contributions(text, name):
@@ -181,8 +181,12 @@ def characterise(setup):
         raise SimulationError(f"stop_path: injection goes on 1 us after the stop ({stop['tail_share']:.3f} of it)")
     injection = stop["injection_rate"] * MONITOR_CAPACITANCE
 
-    contributions, left_out, noise_level = loop_noise(setup, loop["crossover_mhz"] * 1e6)
-    sigma_loop = math.sqrt(sum(value ** 2 for value in contributions.values()))
+    loop_noises, contributions, left_out = [], {}, set()
+    for label, target in TARGET_LABELS.items():
+        kept, dropped = loop_noise(setup, label, target, loop["crossover_mhz"] * 1e6)
+        loop_noises.append(math.sqrt(sum(value ** 2 for value in kept.values())))
+        contributions[label] = kept
+        left_out.update(dropped)
 
     offsets, delays_nominal, delays_fast, comparator_noises = [], [], [], []
     for (label, target), gain in zip(TARGET_LABELS.items(), gains):
@@ -205,8 +209,8 @@ def characterise(setup):
         offset=tuple(offsets), delay_nominal=tuple(delays_nominal), delay_fast=tuple(delays_fast),
         slope_fast=FAST_SLOPE, stop_delay=stop["stop_delay_ns"] * 1e-9, gain=tuple(gains),
         crossover=loop["crossover_mhz"] * 1e6, coupling=coupling, gate_share=gate_share, injection=injection,
-        comparator_noise=tuple(comparator_noises), loop_noise=(sigma_loop, sigma_loop))
-    return blocks, (noise_level, contributions), sorted(left_out)
+        comparator_noise=tuple(comparator_noises), loop_noise=tuple(loop_noises))
+    return blocks, contributions, sorted(left_out)
 
 
 def run_loop_ac(setup):
@@ -242,13 +246,13 @@ def report(blocks, predicted, contributions, left_out, measured):
     figure("gate_share", blocks.gate_share)
     figure("injection_na", 1e9 * blocks.injection)
 
-    noise_level, kept = contributions
-    figure("loop_noise_uv", 1e6 * blocks.loop_noise[0])
-    figure("loop_noise_cgbus_v", noise_level)
+    for index, label in enumerate(TARGET_LABELS):
+        figure(f"loop_noise_{label}_uv", 1e6 * blocks.loop_noise[index])
     lines.append("Noise figures are estimates from .noise: ngspice's devices make no noise in a transient.")
-    largest = sorted(kept.items(), key=lambda item: item[1], reverse=True)[:5]
-    lines.append(f"Largest V_cg noise at cgbus {noise_level:.3f} V (uV rms): "
-                 + ", ".join(f"{device} {1e6 * value:.1f}" for device, value in largest))
+    for label, target in TARGET_LABELS.items():
+        largest = sorted(contributions[label].items(), key=lambda item: item[1], reverse=True)[:5]
+        lines.append(f"Largest V_cg noise with cgbus at {target} V (uV rms): "
+                     + ", ".join(f"{device} {1e6 * value:.1f}" for device, value in largest))
     for device in left_out:
         lines.append(f"Left out as negative noise of a fully-on switch: {device}")
 
