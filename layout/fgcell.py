@@ -35,17 +35,21 @@ ROW_Y = 3.25 + RISE
 SWITCHES = [
     # Msrc narrow: eight of them hang on srcbus, and the selected one drops
     # only 3 to 7 mV at 1 uA, inside the loop
-    ("XMsrc", "nfet", 0.42, 1, 3.015, False),
-    ("XMgnd", "nfet", 0.42, 1, 4.345, True),
-    ("XMseln", "nfet", 0.5, 1, 5.675, False),
-    ("XMcgn", "nfet", 1.0, 1, 7.005, False),
-    ("XMrdn", "nfet", 0.42, 1, 8.335, False),
-    ("XMcgp", "pfet", 1.0, 4, 9.65, False),
-    ("XMrdp", "pfet", 1.0, 1, 12.3, False),
-    ("XMselp", "pfet", 1.0, 1, 13.63, False),
+    ("XMsrc", "nfet", 0.42, 1, 2.215, False),
+    ("XMgnd", "nfet", 0.42, 1, 3.545, True),
+    ("XMseln", "nfet", 0.5, 1, 4.875, False),
+    ("XMcgn", "nfet", 1.0, 1, 6.205, False),
+    ("XMrdn", "nfet", 0.42, 1, 7.535, False),
+    ("XMrdp", "pfet", 1.0, 1, 8.85, False),
+    ("XMselp", "pfet", 1.0, 1, 10.18, False),
+    ("XMcgp", "pfet", 1.0, 4, 12.55, False),
 ]
-SEL_X = 2.3           # sel riser from the bottom edge
-VDD_WELL = (9.47, 2.075 + RISE, 14.54, ROW_Y + 1.0 + 0.68)
+SEL_X = 1.5           # sel riser from the bottom edge
+VDD_WELL = (8.67, 2.075 + RISE, 11.09, ROW_Y + 1.0 + 0.68)
+# Mcgp sits in a well of its own on cg, 1.28 clear of the vdd well (nwell.2a),
+# with its tap at its right
+CG_TAP_X = 12.55 + 2.05 + 0.27
+CG_WELL = (12.37, ROW_Y - 0.68, CG_TAP_X + SD + 0.18, ROW_Y + 1.0 + 0.68)
 
 # High-voltage row
 HV_Y = 7.63 + RISE    # diffusion bottom of Minj and Mread
@@ -185,6 +189,7 @@ def draw(layout):
     # vdd well tap under the vdd bus
     box(top, "nwell", *VDD_WELL)
     tap(top, "n", VDD_WELL[0] + 0.18, BUS_Y["vdd"] - 0.145, VDD_WELL[2] - 0.18, BUS_Y["vdd"] + 0.145)
+    box(top, "nwell", *CG_WELL)
 
     # Switch row
     dev = {}
@@ -195,6 +200,13 @@ def draw(layout):
         row = [dev[name] for name, k, *_ in SWITCHES if k == kind]
         tallest = max(d.w for d in row)
         box(top, implant, row[0].x - 0.125, ROW_Y - 0.125, row[-1].x + row[-1].width + 0.125, ROW_Y + tallest + 0.125)
+
+    # Mcgp's well on cg: its tap joins the drain strap
+    cg_tap = tap(top, "n", CG_TAP_X, ROW_Y, CG_TAP_X + SD, ROW_Y + dev["XMcgp"].w)
+    cg_strap = dev["XMcgp"].box("d")
+    tap_x, tap_y = cg_tap.center().x, cg_strap.center().y
+    box(top, "met2", cg_strap.right - 0.01, cg_strap.bottom, tap_x + PAD / 2, cg_strap.top)
+    via1(top, tap_x, tap_y, m1=(STUB, PAD), m2=(PAD, cg_strap.height()))
 
     def source_x(name):
         d = dev[name]
@@ -244,7 +256,7 @@ def draw(layout):
     # sel_b: met2 line; gates by via1 jumpers, the inverter's drains straight up
     sel_b_names = ("XMgnd", "XMrdn", "XMcgp")
     sel_b_left = source_x("XMgnd") - STUB / 2
-    sel_b_right = drain_x("XMselp") + STUB / 2
+    sel_b_right = max(drain_x("XMselp"), dev["XMcgp"].strip(0)) + STUB / 2
     hwire(top, "met2", sel_b_left, sel_b_right, SEL_B_Y, STUB)
     for name in sel_b_names:
         x = source_x(name) if name != "XMcgp" else dev[name].strip(0)

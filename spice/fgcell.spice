@@ -19,8 +19,10 @@ XMread iout fg vread vread sky130_fd_pr__pfet_g5v0d10v5 w=0.5 l=4 ad=0.145 as=0.
 
 * Control gate to cgbus when selected, else to vcg_read
 XMcgn cgbus sel cg vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Drawn as four fingers of 1 um: cgbus on three S/D strips, cg on two
-XMcgp cgbus sel_b cg vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.87 as=0.58 pd=7.74 ps=5.16
+* Drawn as four fingers of 1 um: cgbus on three S/D strips, cg on two. Its
+* well sits on cg: on vdd, the body effect leaves it barely on with cg near
+* 0.86 V at ss_cold, and the switch's pole into Ccg nears the loop's crossover.
+XMcgp cgbus sel_b cg cg sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=0.87 as=0.58 pd=7.74 ps=5.16
 XMrdn vcg_read sel_b cg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMrdp vcg_read sel cg vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
