@@ -184,7 +184,7 @@ the kit's stock flow has routed it alone (Performance, sequencer_flow).
    * - sel0 to sel7
      - bottom
      - met2, 0.26 um
-     - x 126.8 + 15.5 k, one below each cell
+     - x 126.0 + 15.5 k, one below each cell
 
 Each supply pin is a met4 strap from the bottom edge to the top edge, with
 a pin at both ends. The macro joins its two vdd straps and its two vss
@@ -231,7 +231,7 @@ A write
      - pd rises, every cell returns to vcg_read
 
 The program bench shows a whole write of each target at tt (``make plots``
-at commit 5f59db0, drawn macro):
+at commit 9f3930c, drawn macro):
 
 .. image:: figures/program_tt.png
    :alt: cgbus ramping to 0.9 V and then to 1.2 V, with inj_en, stopped and the selects
@@ -383,7 +383,7 @@ write is disarmed 1127 us after arm, 33 % more than the slowest write, the
 one after 10.5 V at ss_cold. The write steps at 10 ns, so that its trip
 falls on several steps. Each case took 290 to 366 s of CPU. Figures from
 ``make erase-write`` at commit 05ed07e, extracted column and leaves. On the
-drawn macro (commit 5f59db0) the deepest case, 10.5 V at ss_cold, starts at
+drawn macro (commit 9f3930c) the deepest case, 10.5 V at ss_cold, starts at
 155 mV and writes back in 848 us with a stop error of +0.113 mV, 32.8 %
 inside the disarm time:
 
@@ -436,8 +436,9 @@ inside the disarm time:
 Performance
 -----------
 
-From ``.ci/run`` on a clean clone of commit b10850a with an empty HOME, which
-ran ``signoff run`` on each configuration. Each of signoff/alyinject.toml,
+From ``make signoff`` on commit 9f3930c, the sign-off step of the test
+command, which ran ``signoff run`` on each configuration side by side. Each
+of signoff/alyinject.toml,
 macro.toml, ota.toml, comparator.toml, bias.toml, level_shifter.toml,
 drain_switch.toml, fgcell.toml and column.toml ended SIGNOFF PASS, with
 nothing on the pending list. The erase rows and the rows of the level shifter, drain switch, cell
@@ -481,7 +482,7 @@ end of what the bias block gives. Stretch rows are printed and gate nothing.
      - program
    * - Stop-error sigma, 1.2 V write, 20 mismatch samples (mV)
      - 1.2
-     - 0.66
+     - 0.57
      -
      -
      - drawn macro
@@ -496,7 +497,7 @@ end of what the bias block gives. Stretch rows are printed and gate nothing.
    * - Ramp, program / program_fast (V/ms)
      -
      - 1.90 / 5.00
-     - 1.24 / 4.99
+     - 1.24 / 5.00
      - 3.17 / 5.00
      - drawn macro
      - program, program_fast
@@ -521,18 +522,27 @@ end of what the bias block gives. Stretch rows are printed and gate nothing.
      - 2 / 0
      - drawn macro
      - program
-   * - Loop phase margin at -20 / 85 C (deg)
+   * - Loop phase margin, lowest of seven V_cg from 0.86 to 1.2 V, at -20 /
+       85 C (deg)
      - 55
-     - 68.1 / 69.6
-     - 65.7 / 68.4
-     - 68.6 / 69.0
+     - 68.2 / 68.3
+     - 66.6 / 68.4
+     - 67.6 / 67.7
      - extracted column and leaves
      - loop_ac
-   * - Loop crossover at -20 / 85 C (MHz)
+   * - V_cg of that lowest margin, at -20 / 85 C (V)
      -
-     - 10.9 / 10.8
-     - 8.9 / 9.0
-     - 13.6 / 13.6
+     - 0.88 / 1.10
+     - 0.86 / 1.10
+     - 0.86 / 1.10
+     - extracted column and leaves
+     - loop_ac
+   * - Loop crossover, lowest of the seven V_cg, at -20 / 85 C (MHz), each
+       at V_cg = 1.2 V
+     -
+     - 10.7 / 10.8
+     - 8.6 / 8.9
+     - 13.4 / 13.6
      - extracted column and leaves
      - loop_ac
    * - OTA unity-gain bandwidth into 2 pF at -20 / 85 C (MHz)
@@ -574,7 +584,7 @@ end of what the bias block gives. Stretch rows are printed and gate nothing.
      - 500 at ff_hot
      -
      -
-     - 203
+     - 204
      - drawn macro
      - powerdown
    * - Level shifter, comp to drive_b at -20 / 85 C (ns)
@@ -594,21 +604,21 @@ end of what the bias block gives. Stretch rows are printed and gate nothing.
    * - Cell's gate share C_cg / C_T at write bias
      - 0.9 (budget)
      - 0.956
-     - 0.961
+     - 0.962
      - 0.950
      - extracted block
      - fgcell_ac
    * - Column's capacitance at srcbus, cell 2 at write bias (fF)
      - 40 (budget)
-     - 34.8
-     - 33.8
+     - 34.9
+     - 34.0
      - 34.9
      - extracted block
      - column_ac
    * - Model against transistors, worst of both targets (mV)
      - 0.5
+     - 0.05
      - 0.03
-     - 0.02
      - 0.05
      - model, extracted column and leaves
      - model
@@ -621,9 +631,9 @@ end of what the bias block gives. Stretch rows are printed and gate nothing.
      - model
    * - Repeatability sigma, worst over 0.9 to 1.2 V (uV, an estimate)
      - 340 (stretch)
-     - 243
-     - 228
-     - 279
+     - 245
+     - 224
+     - 281
      - model
      - model
    * - Erase time at vtun = 10 V, cell 5 from 1.2 V to 0.85 V (ms)
@@ -641,9 +651,9 @@ end of what the bias block gives. Stretch rows are printed and gate nothing.
      - drawn macro
      - erase
 
-The programming loop, broken at the OTA output with the drain on vneg
-(loop_ac at tt and 27 C, extracted column and leaves, from ``make plots`` at
-commit 5f59db0):
+The programming loop, broken at the OTA output with the drain on vneg, in
+the case of loop_ac with the lowest margin at tt and 27 C (extracted column
+and leaves, from ``make plots`` at commit 9f3930c):
 
 .. image:: figures/loop_gain_tt.png
    :alt: loop gain and phase of the programming loop at tt
@@ -693,7 +703,7 @@ Before and after drawing the macro
 Each figure of the benches that instantiate the macro, before (the CI run
 of commit cf079d6, extracted column and leaves joined by the schematic top
 with its wire estimates of 5 fF on srcbus and 50 fF on cgbus and drn) and
-after (the CI run above, drawn macro). The benches built from blocks and
+after (the CI run of commit b10850a, drawn macro). The benches built from blocks and
 the blocks' own benches do not instantiate the macro, and their figures
 are unchanged.
 
@@ -778,7 +788,7 @@ with S = I_inj / (C_cg (1 + C_T / (A C_cg))). V_os is the comparator's trip
 point less the target, found on a 0.2 V/ms ramp, t_comp its delay from the
 crossing of that trip point at the write's own ramp and at 5 V/ms, t_stop
 the charge that the cell still takes after comp rises, counted as time at the
-steady injection rate, f_c the loop's crossover, A the OTA's gain with cgbus
+steady injection rate, f_c the loop's lowest crossover over V_cg, A the OTA's gain with cgbus
 at the target, and C_cg and C_T the coupling capacitor and the floating
 gate's total capacitance. Each figure comes from a run of the blocks inside
 the model bench at the same corner, on the same netlists as the program
@@ -812,9 +822,9 @@ The bench also runs the program deck itself and compares.
      - 61.4 / 62.7
      - 63.1 / 63.6
      - 58.2 / 60.3
-   * - Loop crossover (MHz)
-     - 10.9
-     - 8.9
+   * - Loop crossover, lowest over V_cg from 0.86 to 1.2 V (MHz)
+     - 10.8
+     - 8.6
      - 13.6
    * - C_cg (fF) and C_cg / C_T, on the drawn cell
      - 419 and 0.959
@@ -829,25 +839,25 @@ The bench also runs the program deck itself and compares.
      - 1.239 / 1.238
      - 3.168 / 3.168
    * - Stop error, 0.9 V, model / transistors (mV)
-     - +0.176 / +0.143
+     - +0.177 / +0.143
      - +0.113 / +0.088
      - +0.237 / +0.190
    * - Stop error, 1.2 V, model / transistors (mV)
-     - +0.176 / +0.143
+     - +0.176 / +0.129
      - +0.121 / +0.097
-     - +0.236 / +0.189
+     - +0.236 / +0.190
    * - Stop error at 5 V/ms, 0.9 / 1.2 V, model (mV)
      - +0.405 / +0.404
-     - +0.449 / +0.456
+     - +0.452 / +0.458
      - +0.345 / +0.344
    * - Comparator input noise, 0.9 / 1.2 V (uV rms)
      - 21.8 / 21.4
      - 22.7 / 21.5
      - 24.9 / 24.6
-   * - V_cg noise of the closed loop (uV rms)
-     - 242
-     - 227
-     - 278
+   * - V_cg noise of the closed loop, cgbus at 0.9 / 1.2 V (uV rms)
+     - 243.6 / 241.3
+     - 222.5 / 217.1
+     - 279.9 / 277.6
 
 The transistor values in this table come from the program deck that the
 model bench runs itself, and equal the program bench's own. The model is
@@ -856,8 +866,9 @@ specification. Between 0.022 and 0.037 mV of it is the loop's lag
 S / (2 pi f_c), which the model adds as written charge while the bench's
 definition of the stop error leaves it out, because the bench refers the
 charge to V_cg as V_cg is during the ramp. At 5 V/ms the model
-predicts +0.40, +0.46 and +0.34 mV where the program_fast bench measured
-+0.33, +0.37 and +0.28 mV (worst of both writes at tt, ss_cold and ff_hot).
+predicts +0.41, +0.46 and +0.34 mV where the program_fast bench measured
++0.34, +0.39 and +0.29 mV on the drawn macro (worst of both writes at tt,
+ss_cold and ff_hot).
 C_cg is measured on the cell itself, against its control gate, so it holds
 the drawn wiring between the control gate and the floating gate beside the
 MIM (400, 453 and 352 fF alone at the three corners).
@@ -866,14 +877,14 @@ Repeatability is sqrt(sigma_comp^2 + sigma_loop^2). Both terms are
 estimates from ``.noise``, because ngspice's devices make no noise in a
 transient, integrated from 100 Hz (about the time between two writes of a
 cell) to the comparator's whole band and to the loop's crossover. The loop
-term dominates. At tt its largest parts are the iprog source in the bias
-block (XMP4, 122 uV), the injection transistor itself (96 uV), the vsref
+term dominates. At tt with cgbus at 0.9 V its largest parts are the iprog
+source in the bias block (XMP4, 122 uV), the injection transistor itself (96 uV), the vsref
 divider's diode (XMN3, 73 uV) and each of the three fingers of the OTA's
 output-side folding sink (XMN2, 42 uV each). The names are the schematic's,
 matched to the extracted devices by their nets. The fully-on g5v0d10v5 nFETs of the drain switch have negative
-thermal noise in the kit's model and are left out. The loop run keeps the
-stored charge of loop_ac, so cgbus sits at 1.06, 0.96 and 1.18 V at the
-three corners.
+thermal noise in the kit's model and are left out. The loop term is taken
+with cgbus at each of the two targets, where a write stops, and values
+between lie on a straight line, as for the comparator's term.
 
 .. image:: figures/model_stop_error.png
    :alt: predicted stop error against target at each corner, at the nominal ramp and at 5 V/ms
@@ -904,7 +915,7 @@ its source on vread and its drain held at 0 V by the reader.
      -
      - 0.0161 / 5.88
      - 0.0035 / 3.38
-     - 0.0765 / 10.20
+     - 0.0765 / 10.21
      - drawn macro
      - program
    * - Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read)
@@ -918,7 +929,7 @@ its source on vread and its drain held at 0 V by the reader.
      -
      - 0.0001
      - 0.0000
-     - 0.0004
+     - 0.0002
      - drawn macro
      - program
 
@@ -927,7 +938,7 @@ The read curve comes from the read_curve bench, which writes cell 2 to
 sits exactly at the target at injection bias), puts the macro to sleep and
 sweeps vcg_read from 1.30 to 1.55 V over 1 ms. At 1.5 V it reads 0.0164 and
 5.86 nA at tt, within 1.6 % and 0.3 % of the program bench's reads
-(``make plots`` at commit 5f59db0, drawn macro):
+(``make plots`` at commit 9f3930c, drawn macro):
 
 .. image:: figures/read_curve_tt.png
    :alt: read current of the 0.9 V and 1.2 V cells against vcg_read at tt
@@ -991,7 +1002,13 @@ the buses, Minj and Mread side by side above them, and Mtun at the top edge
 in an n-well on vtun that runs across the cell, so eight cells placed at the
 15.5 um pitch share one tunnelling well. The 14 x 14 um MIM covers the cell
 above the buses. Its top plate is the floating gate, reached from the three
-gates by one stack of met1, met2 and met3 up to met4. srcbus runs 0.14 um
+gates by one stack of met1, met2 and met3 up to met4. The pFET of the
+control-gate switch sits at the right end of the switch row in an n-well of
+its own on cg, so that it has no body effect when cg is low: with its well on
+vdd the switch's pole into Ccg came near the loop's crossover at the bottom
+of the write range at ss_cold. Each junction of that well stays reverse
+biased, since an unselected cell's cg sits on vcg_read, above cgbus, and a
+selected cell's cg follows cgbus. srcbus runs 0.14 um
 wide with 0.7 um of space on either side, and the MIM's plate stays 0.68 um
 clear of it, because its capacitance sets the loop's second pole.
 
@@ -1002,7 +1019,7 @@ Mtun share one n-well on vtun, 124 x 3.36 um, with 2 um to every other
 well. It reaches the column's left and right edges and stops 1.19 um below
 its top, so the macro keeps 2 um clear there. The column's own row holds
 its capacitance at srcbus, the loop's source node, at 40 fF: it reads
-34.81, 33.76 and 34.89 fF at tt, ss_cold and ff_hot on the extracted
+34.86, 34.03 and 34.86 fF at tt, ss_cold and ff_hot on the extracted
 column, against 6.49, 6.05 and 6.37 fF on its schematic.
 
 .. image:: figures/column_layout.png
@@ -1026,7 +1043,7 @@ used.
 
 The plan budgets the wiring that the macro adds to its buses. The figures
 are the capacitance on each net in the macro's extraction (``signoff
-extract signoff/alyinject.toml`` on commit 5f59db0, to ground and coupling,
+extract signoff/alyinject.toml`` on commit 9f3930c, to ground and coupling,
 capacitance only), less that of the same nets in the column's and the
 blocks' own extractions, so they are the macro's own wires:
 
@@ -1041,15 +1058,15 @@ blocks' own extractions, so they are the macro's own wires:
      - 23.4
      - 4.1
      - 5 fF for the wire from the column to the OTA and bias; 40 fF for
-       the column's share, which column_ac reads as 34.8, 33.8 and 34.9 fF
+       the column's share, which column_ac reads as 34.9, 34.0 and 34.9 fF
    * - cgbus
-     - 345.6
+     - 345.2
      - 30.6
      - 250 fF for all of cgbus's wire: over, at 376 fF
    * - drn
-     - 36.8
+     - 36.4
      - 7.8
-     - 150 fF for all of drn's wire: 47.3 fF with the drain switch's own
+     - 150 fF for all of drn's wire: 46.9 fF with the drain switch's own
 
 cgbus's wire stands over its budget because of the column. 292 fF of the
 column's is to vss, most of it met4 over the compensation units' met3 plates

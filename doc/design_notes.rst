@@ -339,9 +339,10 @@ delays). Each ramp now reads comp's events only after the ramp starts at
 shifting the stored charge did not settle: successive operating points put
 cgbus at 0.885 and 0.915 V in turn, and once at the OTA's rail, because the
 unselected cells' floating gates leave the matrix ill-conditioned. The loop
-noise run now keeps loop_ac's stored charge (cgbus at 1.07, 0.97 and 1.18 V
-at tt, ss_cold and ff_hot), since the noise moves by about 2 % over the
-target range (261 against 256 uV at 0.9 and 1.2 V in the first tt run).
+noise run then kept loop_ac's stored charge (cgbus at 1.07, 0.97 and 1.18 V
+at tt, ss_cold and ff_hot), since the noise moved by about 2 % over the
+target range at tt (261 against 256 uV at 0.9 and 1.2 V in the first tt
+run). It now runs at both targets (The loop at the bottom of a write).
 
 The stop path's charge
 ----------------------
@@ -1082,3 +1083,177 @@ of the sweep do not instantiate the macro and were not run again.
      - 1.36
      - 785.5
      - 202.9
+
+The loop at the bottom of a write
+---------------------------------
+loop_ac held one stored charge, which put cgbus at 1.06, 0.96 and 1.18 V
+at tt, ss_cold and ff_hot. A write runs the loop from 40 mV below its
+target, so V_cg spans 0.86 to 1.2 V, and at ss_cold the bottom of that
+span missed the specification's 55 degrees. loop_ac now lands the loop at
+seven V_cg from 0.86 to 1.2 V and prints the lowest margin and the lowest
+crossover with their V_cg. On the cell as it was (commit 2465d9d, ``signoff
+sim signoff/alyinject.toml loop_ac`` at each corner, -20 and 85 C, extracted
+column and leaves) ss_cold at -20 C gave 50.68 degrees at 0.86 V, 54.14 at
+0.88 V and 58.09 at 0.90 V, and the other five runs 66.9 to 68.2 degrees.
+The selected cell's cg lagged cgbus by 20.2 degrees at the crossover at
+0.86 V and by 0.4 degrees at 1.2 V.
+
+The control gate reaches cgbus through Mcgn and Mcgp. At ss_cold and 0.86 V
+Mcgn has 0.76 V of gate drive, and Mcgp, with its well on vdd, has 0.86 V
+with 0.76 V of reverse bias under its source, so neither conducts well and
+their resistance into Ccg puts a pole near the 8.5 MHz crossover. Runs on
+copies of the extracted loop_ac deck at ss_cold and -20 C, with only cell
+2's switch changed, showed which device sets it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell 2's switch
+     - Margin at V_cg 0.86 / 0.88 / 0.90 V (deg)
+   * - as drawn (Mcgn 1 um, Mcgp 4 um with its well on vdd)
+     - 50.7 / 54.1 / 58.1
+   * - Mcgn 3 um
+     - 58.3 / 57.4 / 59.0
+   * - Mcgn 4 um
+     - 60.2 / 58.5 / 59.3
+   * - Mcgn 6 um
+     - 64.2 / 61.9 / 61.0
+   * - Mcgn as nfet_01v8_lvt, 1 um
+     - 62.3 / 60.8 / 60.9
+   * - Mcgp 8 um
+     - 54.1 at 0.86, 61.0 at 0.90
+   * - Mcgn 2 um and Mcgp 8 um
+     - 57.4 / 58.7 / 61.2
+   * - Mcgp's well on cg
+     - 66.7 / 67.4 / 67.9
+
+A wider Mcgn helps only at the bottom of the span, because its drive fades
+as V_cg rises while Mcgp is still held back by its body. Mcgp's well on cg
+takes the body effect away and mends the whole span with no more width or
+gate drive. Mcgp therefore sits at the right end of the cell's switch row in
+an n-well of its own on cg, 1.28 um clear of the vdd well, with an n-tap
+joined to its drain strap. The nFETs moved 0.8 um left and the sel riser
+from x = 2.3 to 1.5 um, and the cell keeps its outline. Every junction of
+the new well stays reverse biased: a selected cell's cg follows cgbus
+through the switch, and an unselected or sleeping cell's cg sits on
+vcg_read (1.3 to 1.55 V) while cgbus stays at the targets' level or at
+vss. The cell, the column and the macro pass DRC and LVS, and the macro's
+LEF check, on commit 9f3930c.
+
+The lowest margin over the seven V_cg, with that V_cg, before (``signoff
+sim`` on commit 2465d9d) and after (``make signoff`` on commit 9f3930c):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and temperature
+     - Before (deg at V)
+     - After (deg at V)
+   * - tt, -20 C
+     - 66.93 at 0.95
+     - 68.19 at 0.88
+   * - tt, 85 C
+     - 68.22 at 1.10
+     - 68.33 at 1.10
+   * - ss_cold, -20 C
+     - 50.68 at 0.86
+     - 66.57 at 0.86
+   * - ss_cold, 85 C
+     - 68.23 at 0.86
+     - 68.35 at 1.10
+   * - ff_hot, -20 C
+     - 67.54 at 0.86
+     - 67.61 at 0.86
+   * - ff_hot, 85 C
+     - 67.62 at 1.10
+     - 67.70 at 1.10
+
+Below 0.86 V, which a write after an erase passes through, a copy of the
+ss_cold, -20 C deck landed at lower V_cg gives 64.1 degrees at 0.80 V,
+65.7 at 0.84 V and 67.5 to 70.1 from 0.3 to 0.7 V on the drawn cell of
+9f3930c. The cell as it was gave 55.1 at 0.80 V and 49.4 at 0.84 V. The
+deepest erase-write (``make erase-write VTUN=10.5 CORNER=ss_cold`` on
+9f3930c), whose write starts at 155 mV, ends as on commit 5f59db0: 848.25 us
+of write, a stop error of +0.113 mV and 32.8 % of margin to the disarm.
+
+The comparator watches cgbus, and with V_cg at vtarg its operating point
+lands anywhere on the trip: with V_cg within 2 mV of vtarg = 1.2 V the
+same deck gave 70.3 to 75.6 degrees. vtarg therefore sits at 1.24 V in
+loop_ac, 40 mV over the highest case. At 0.86 V it gives 50.68 degrees on
+the old cell against 50.83 at vtarg = 1.2 V, and 52.69 with vtarg 40 mV
+over V_cg, so the fixed 1.24 V is the lowest of the three.
+
+The model's loop-noise run had the same single charge. It now runs with
+cgbus at each characterised target, 0.9 and 1.2 V, and gives the model a
+pair, as the comparator's noise is. On the old cell at ss_cold the pair was
+248.3 and 217.3 uV (``signoff sim ... model --corner ss_cold`` on commit
+2465d9d), against 227 uV at the old single charge, and the repeatability
+estimate rose from 228 to 249.3 uV. On 9f3930c the pair is 222.5 and 217.1
+uV at ss_cold, 243.6 and 241.3 uV at tt and 279.9 and 277.6 uV at ff_hot,
+and the repeatability is 245, 224 and 281 uV. In the earlier trial of
+moving cgbus by the stored charge (Model bench traps) successive operating
+points did not settle. Here one operating point at the old charge gives
+the charge of each case, since the loop holds V_fg and V_cg follows the
+charge one for one, and every case landed within 0.35 mV of its V_cg,
+which the decks check against 2 mV.
+
+The power-down current of the drawn macro rose from 202.84 to 203.76 nA at
+ff_hot (vdd 202.29 to 203.13 nA, vneg 0.54 to 0.62 nA), and vcg_read now
+supplies 0.93 nA asleep where it gave 0.27 nA. A copy of the new
+extraction with the eight Mcgp's wells put back on vdd gives 202.29 and
+0.54 nA again, so the rise comes with the well on cg. Which of the model's
+currents carries it was not run. The stop-error sigma over the 20 fixed
+samples went from 0.661 to 0.570 mV. Our guess, not shown by a run, is
+that the renumbered extraction hands the seeds' draws to other devices, as
+when the macro was drawn. The other figures moved by at most 0.27 fF
+(column_ac at ss_cold, 33.76 to 34.03 fF) or a few microvolts, except the
+model bench's own 1.2 V write at tt on the schematic top, which went from
++0.143 to +0.129 mV while the drawn macro's stayed at +0.151 mV. Which
+part of the schematic top moves it was not run.
+
+On this machine ``make signoff`` took 46 minutes, alyinject 2764 s. The
+program deck at tt of the old commit 2465d9d and of 9f3930c, run here one
+beside the other under /usr/bin/time, took 373.6 and 363.4 s of user CPU,
+so the machine, not the cell, sets the time. The program and program_fast
+decks at ss_cold of 9f3930c took 314 s each here, against 152 and 153 s for
+commit b10850a on the earlier machine.
+
+``make crossings`` on commit 9f3930c ended with no failure. Its loop_ac
+runs, at -20 and 85 C with each crossing's silicon, supply and R and C,
+give these lowest margins over the seven V_cg:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Lowest margin at -20 / 85 C (deg at V)
+     - Stop error (mV)
+     - Power-down (nA)
+   * - ss, 1.62 V, R and C high
+     - 66.57 at 0.86 / 68.35 at 1.10
+     - 0.157
+     - 3.6
+   * - ff, 1.62 V, R and C low
+     - 66.83 at 0.86 / 66.43 at 1.10
+     - 0.211
+     - 101.5
+   * - ff, 1.98 V, R and C low
+     - 67.61 at 0.86 / 67.70 at 1.10
+     - 0.150
+     - 1.7
+   * - ss, 1.62 V, R and C low
+     - 61.18 at 0.86 / 62.55 at 1.10
+     - 0.176
+     - 0.6
+   * - ff, 1.98 V, R and C high
+     - 71.24 at 0.86 / 71.23 at 0.86
+     - 0.135
+     - 202.6
+
+The stop error and power-down columns are those benches at each
+crossing's own temperature (85 C for the first two and the last, -20 C for
+the other two). Both writes ended with done and no timeout everywhere, and
+the erase times are within 0.7 ms of those on commit 5f59db0. column_ac
+read 34.0 to 34.9 fF, the gate share 0.950 to 0.961, the level shifter at
+most 1.37 ns, the park at most 1.05 ns, the OTA's ugb at least 29.9 MHz and
+the wake at most 1.12 us.

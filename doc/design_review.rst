@@ -137,8 +137,8 @@ each case and which run shows it.
      - minor (stretch row)
      - sigma_loop from .noise of the closed loop, with the largest
        contributions printed.
-     - the model bench at every corner (``model.loop_noise_uv`` and the
-       largest contributions in its log)
+     - the model bench at every corner (``model.loop_noise_09_uv`` and
+       ``loop_noise_12_uv``, with the largest contributions in its log)
    * - 13
      - The isolated p-well and deep n-well junctions of the level shifter
        and drain switch were left out. Without area the kit's diode is a
@@ -288,6 +288,12 @@ each case and which run shows it.
        (column_source_cap, at most 40 fF), and loop_ac and wake simulate
        the extracted column with only the 5 fF wire to the OTA and bias as
        an estimate.
-     - column_ac at every corner (34.8, 33.8 and 34.9 fF); loop_ac on the
+     - column_ac at every corner (34.9, 34.0 and 34.9 fF); loop_ac on the
        drawn column; the drawn macro's extraction puts 4.1 fF of wire on
        srcbus between the column and the OTA and bias
+   * - 27
+     - loop_ac held one stored charge, missing the bottom of a 0.9 V write:
+       50.7 degrees at ss_cold, -20 C, 0.86 V.
+     - serious
+     - Seven V_cg from 0.86 to 1.2 V; Mcgp's well on cg.
+     - loop_ac, worst 66.6 degrees

@@ -50,8 +50,9 @@ def loop_plot(table, target):
     axes[0].semilogx(frequency, magnitude)
     axes[0].axhline(0, color="grey", linewidth=0.5)
     axes[0].set_ylabel("loop gain (dB)")
-    axes[0].set_title(f"Programming loop at tt and 27 C, extracted column and leaves, V_cg {vcg:.2f} V (lowest margin)\n"
-                      f"crossover {crossing / 1e6:.1f} MHz, phase margin {margin:.0f} deg", fontsize=10)
+    axes[0].set_title(f"Programming loop at tt and 27 C, extracted column and leaves\n"
+                      f"V_cg {vcg:.2f} V (the lowest margin), crossover {crossing / 1e6:.1f} MHz, "
+                      f"phase margin {margin:.0f} deg", fontsize=10)
     axes[1].semilogx(frequency, phase)
     axes[1].set_ylabel("phase (deg)")
     axes[1].set_xlabel("frequency (Hz)")

@@ -44,8 +44,8 @@ a 100 ohm probe resistor in the cell, and its charge monitors (qmon0 to qmon7) a
 
 ## Results
 
-Every figure below is from `.ci/run` on a clean clone of commit b10850a with an empty HOME, which ran
-`signoff run` on each configuration in signoff/, side by side. signoff/alyinject.toml, the drawn macro's
+Every figure below is from `make signoff` on commit 9f3930c, the sign-off step of the test command, which
+ran `signoff run` on each configuration in signoff/, side by side. signoff/alyinject.toml, the drawn macro's
 own configuration (signoff/macro.toml) and the seven block configurations (ota, comparator, bias,
 level_shifter, drain_switch, fgcell and column) each ended SIGNOFF PASS, with nothing on the pending list,
 and all eight planted faults were caught. The corners are tt
@@ -71,34 +71,35 @@ circuit.
 |---|---|---|---|---|---|---|
 | Stop error, worst of 0.9 V and 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.15 | 0.11 | 0.20 | drawn macro | program |
 | Signed stop error, 0.9 V / 1.2 V write (mV) |  | +0.15 / +0.15 | +0.10 / +0.11 | +0.20 / +0.20 | drawn macro | program |
-| Stop-error sigma, 1.2 V write, 20 mismatch samples (mV) | 1.2 | 0.66 |  |  | drawn macro | program |
+| Stop-error sigma, 1.2 V write, 20 mismatch samples (mV) | 1.2 | 0.57 |  |  | drawn macro | program |
 | Stop error at 5 V/ms, worst of both writes (mV) | 3 (stretch) | 0.34 | 0.39 | 0.29 | drawn macro | program_fast |
-| Ramp, program / program_fast (V/ms) |  | 1.90 / 5.00 | 1.24 / 4.99 | 3.17 / 5.00 | drawn macro | program, program_fast |
+| Ramp, program / program_fast (V/ms) |  | 1.90 / 5.00 | 1.24 / 5.00 | 3.17 / 5.00 | drawn macro | program, program_fast |
 | Readback offset, drain parked (mV) |  | -20.6 | -17.7 | -25.2 | drawn macro | program |
 | Active current, both rails (uA) | 700 at tt | 247 | 170 | 372 | drawn macro | program |
 | Writes ended by done / timeouts |  | 2 / 0 | 2 / 0 | 2 / 0 | drawn macro | program |
-| Loop phase margin at -20 / 85 C (deg) | 55 | 68.1 / 69.6 | 65.7 / 68.4 | 68.6 / 69.0 | extracted column and leaves | loop_ac |
-| Loop crossover at -20 / 85 C (MHz) |  | 10.9 / 10.8 | 8.9 / 9.0 | 13.6 / 13.6 | extracted column and leaves | loop_ac |
+| Loop phase margin, lowest of seven V_cg from 0.86 to 1.2 V, at -20 / 85 C (deg) | 55 | 68.2 / 68.3 | 66.6 / 68.4 | 67.6 / 67.7 | extracted column and leaves | loop_ac |
+| V_cg of that lowest margin, at -20 / 85 C (V) |  | 0.88 / 1.10 | 0.86 / 1.10 | 0.86 / 1.10 | extracted column and leaves | loop_ac |
+| Loop crossover, lowest of the seven V_cg, at -20 / 85 C (MHz), each at V_cg = 1.2 V |  | 10.7 / 10.8 | 8.6 / 8.9 | 13.4 / 13.6 | extracted column and leaves | loop_ac |
 | OTA unity-gain bandwidth into 2 pF at -20 / 85 C (MHz) | 25 | 37.8 / 31.3 | 36.7 / 30.9 | 37.9 / 31.3 | extracted block | ota_ac |
 | Wake, power-down release to ready (us) | 2 | 0.92 | 0.56 | 1.11 | extracted column and leaves | wake |
 | Bias start-up to 95 %, in the macro (us) | 2 | 0.018 | 0.026 | 0.015 | extracted column and leaves | wake |
 | Bias start-up to 95 %, bias alone (us) | 2 | 0.023 | 0.033 | 0.018 | extracted block | bias_start |
 | Comparator trip-point sigma at 1.2 V, 20 mismatch samples (mV) | 1.2 | 0.79 |  |  | extracted block | comparator_tran |
-| Power-down current, both rails (nA) | 500 at ff_hot |  |  | 203 | drawn macro | powerdown |
+| Power-down current, both rails (nA) | 500 at ff_hot |  |  | 204 | drawn macro | powerdown |
 | Level shifter, comp to drive_b at -20 / 85 C (ns) | 10 (budget) | 0.75 / 0.71 | 1.29 / 1.11 | 0.45 / 0.45 | extracted block | level_shifter_tran |
 | Drain switch, drive_b to drn parked at -20 / 85 C (ns) | 20 (budget) | 0.62 / 0.67 | 0.67 / 0.73 | 0.58 / 0.62 | extracted block | drain_switch_tran |
-| Cell's gate share C_cg / C_T at write bias | 0.9 (budget) | 0.956 | 0.961 | 0.950 | extracted block | fgcell_ac |
-| Column's capacitance at srcbus, cell 2 at write bias (fF) | 40 (budget) | 34.8 | 33.8 | 34.9 | extracted block | column_ac |
-| Model against transistors, worst of both targets (mV) | 0.5 | 0.03 | 0.02 | 0.05 | model, extracted column and leaves | model |
+| Cell's gate share C_cg / C_T at write bias | 0.9 (budget) | 0.956 | 0.962 | 0.950 | extracted block | fgcell_ac |
+| Column's capacitance at srcbus, cell 2 at write bias (fF) | 40 (budget) | 34.9 | 34.0 | 34.9 | extracted block | column_ac |
+| Model against transistors, worst of both targets (mV) | 0.5 | 0.05 | 0.03 | 0.05 | model, extracted column and leaves | model |
 | Predicted stop error, worst over 0.9 to 1.2 V (mV) | 1.5 at tt, 3 at every corner | 0.18 | 0.12 | 0.24 | model | model |
-| Predicted stop error at 5 V/ms, worst over 0.9 to 1.2 V (mV) |  | 0.40 | 0.46 | 0.34 | model | model |
-| Repeatability sigma, worst over 0.9 to 1.2 V (uV, an estimate from .noise) | 340 (stretch) | 243 | 228 | 279 | model | model |
+| Predicted stop error at 5 V/ms, worst over 0.9 to 1.2 V (mV) |  | 0.41 | 0.46 | 0.34 | model | model |
+| Repeatability sigma, worst over 0.9 to 1.2 V (uV, an estimate from .noise) | 340 (stretch) | 245 | 224 | 281 | model | model |
 | Erase time at vtun = 10 V, cell 5 from 1.2 V to 0.85 V (ms) | 1000 (budget) | 509 | 379 | 722 | drawn macro | erase |
 | Level after 1 s at 10 V, cell 2 / cell 5 (mV) | 860 (budget) | 604 / 692 | 541 / 612 | 669 / 777 | drawn macro | erase |
 | Erase time at 10 V from the model, and its difference from the bench (ms, %) |  | 508, -0.30 % | 378, -0.23 % | 719, -0.37 % | model | model |
-| Read current, 0.9 V / 1.2 V cell (nA) |  | 0.0161 / 5.88 | 0.0035 / 3.38 | 0.0765 / 10.20 | drawn macro | program |
+| Read current, 0.9 V / 1.2 V cell (nA) |  | 0.0161 / 5.88 | 0.0035 / 3.38 | 0.0765 / 10.21 | drawn macro | program |
 | Read sensitivity, 0.9 V / 1.2 V cell (% per mV of vcg_read) |  | -2.12 / -1.69 | -2.27 / -1.92 | -1.76 / -1.43 | drawn macro | program |
-| Charge added to cell 2 by the write of cell 5 (mV) |  | 0.0001 | 0.0000 | 0.0004 | drawn macro | program |
+| Charge added to cell 2 by the write of cell 5 (mV) |  | 0.0001 | 0.0000 | 0.0002 | drawn macro | program |
 
 Every erase figure rests on the tunnelling constants of the literature (Lenzlinger and Snow,
 Fowler-Nordheim Tunneling into Thermally Grown SiO2), applied to the kit's oxide thickness, and none has
@@ -116,7 +117,7 @@ and 0.01 to 0.04 mV above the drawn macro. The planted comparator fault
 moves its prediction to 31.7 mV at tt in the CI's fault run. The model and the transistors move together
 under such a fault, which is why the model's own prediction has rows of its own. The model also
 integrates the tunnelling law for the erase time, from a short run of the loop and the cell at the same
-corner, and lands 0.27 to 0.45 % under the erase bench.
+corner, and lands 0.23 to 0.37 % under the erase bench.
 
 ### The drawn leaves
 
@@ -125,7 +126,9 @@ own configuration, and every whole-circuit bench simulates its extraction. The s
 isolated p-wells on vneg inside deep n-wells on vdd, and the well junctions, which Magic does not extract,
 stand as kit diodes beside each instance with the drawn area and perimeter. The cell is 15.5 um wide, the
 column's pitch, and its floating gate is the MIM's top plate, reached from the three gates by one short
-stack. The floating gate has no diffusion for an antenna diode. Its largest antenna ratio against the
+stack. The pFET of its control-gate switch sits in an n-well of its own on the control gate, because with
+its well on vdd the body effect left the switch too weak at the bottom of the write range at ss_cold
+(doc/design_notes.rst). The floating gate has no diffusion for an antenna diode. Its largest antenna ratio against the
 kit's limit is the MIM's via3, 0.98 against 6 (doc/datasheet.rst, Area).
 
 | Leaf | Area (um2) | Outline (um) |
@@ -185,12 +188,12 @@ srcbus wiring in the cells. Msrc went from 1 to 0.42 um (it carries 1 uA inside 
 | C_s at srcbus, column alone (fF) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | schematic, the same cell (scratch deck with the schematic's net names, `--schematic`) | 6.49 | 6.05 | 6.37 |
-| extracted column (column_ac in signoff/column.toml, limit 40) | 34.81 | 33.76 | 34.89 |
+| extracted column (column_ac in signoff/column.toml, limit 40) | 34.86 | 34.03 | 34.86 |
 
 Drawing the column changed the loop as below. "Before" is the CI run of commit b5496e1, where the
 column was a schematic with a 10 fF srcbus estimate and the cell had the wide Msrc. "After" is the
-CI run above, on the drawn column with a 5 fF estimate for the wire from the column to the OTA and
-bias (the macro's wires between blocks are estimates in the top's schematic until it is drawn).
+CI run of commit cf079d6, on the drawn column with a 5 fF estimate for the wire from the column to the
+OTA and bias, before loop_ac ran more than one V_cg.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -198,7 +201,7 @@ bias (the macro's wires between blocks are estimates in the top's schematic unti
 | Stop error, worst of both writes, before / after (mV) | 0.145 / 0.143 | 0.098 / 0.097 | 0.192 / 0.190 |
 | Ramp, before / after (V/ms) | 1.92 / 1.90 | 1.26 / 1.24 | 3.20 / 3.17 |
 
-The column's extraction puts 346 fF of wiring on cgbus, 292 fF of it to vss, which the plan's 250 fF
+The column's extraction puts 345 fF of wiring on cgbus, 292 fF of it to vss, which the plan's 250 fF
 budget for all of cgbus's wire does not cover. Most of it is met4 over the compensation units' met3
 plates as Magic's tech file counts it (84 aF/um2), so it adds to the compensation and moves no row.
 
@@ -228,13 +231,13 @@ xdut.xcolumn_xcell2_fg), and all 34 names that the benches give under xdut reach
 extraction.
 
 The wires that the macro adds to its buses, from its extraction less the column's and the blocks' own
-(`signoff extract` on commit 5f59db0):
+(`signoff extract` on commit 9f3930c):
 
 | Net | Column's wiring (fF) | Macro's own wire (fF) | Budget |
 |---|---|---|---|
 | srcbus | 23.4 | 4.1 | 5 fF from the column to the OTA and bias |
-| cgbus | 345.6 | 30.6 | 250 fF for all of cgbus's wire: over, at 376 fF |
-| drn | 36.8 | 7.8 | 150 fF for all of drn's wire: 47.3 fF with the drain switch's own |
+| cgbus | 345.2 | 30.6 | 250 fF for all of cgbus's wire: over, at 376 fF |
+| drn | 36.4 | 7.8 | 150 fF for all of drn's wire: 46.9 fF with the drain switch's own |
 
 cgbus's wire stays over its budget because of the column: most of it is met4 over the compensation
 units' met3 plates as Magic's tech file counts it, 6 % on top of the 6.35 pF of compensation, and the
@@ -248,7 +251,7 @@ stay the cell's (largest 0.98 of the limit 6, the MIM's via3).
 
 Drawing the macro moved the figures of the benches that instantiate it as below. "Column" is the CI run
 of commit cf079d6, on the extracted column and leaves joined by the schematic top with its wire estimates
-(srcbus 5 fF, cgbus 50 fF, drn 50 fF); "macro" is the CI run above, on the drawn macro. loop_ac, wake
+(srcbus 5 fF, cgbus 50 fF, drn 50 fF); "macro" is the CI run of commit b10850a, on the drawn macro. loop_ac, wake
 and the blocks' own benches do not instantiate the macro, and their figures are unchanged.
 
 | Figure, column / macro | tt | ss_cold | ff_hot |
@@ -266,17 +269,16 @@ The stop error rose by 0.008 to 0.011 mV at 2 V/ms and by 0.011 to 0.023 mV at 5
 bench's own program run, on the schematic top without the wire estimates, still gives 0.143 mV at tt,
 so the rise comes with the macro's drawn wiring, not with the estimates' removal. Which of its wires
 sets it has not been run. The sigma comes from 20 samples, whose own spread is about 16 %. Our guess, not
-shown by a run, is that the flat netlist hands the fixed seeds' draws to other devices. The slowest run
-on the flat extraction, program_fast at ss_cold, takes 156 s of CPU, under the 4 minutes budgeted. The
+shown by a run, is that the flat netlist hands the fixed seeds' draws to other devices. The
 erase-write at 10.5 V and ss_cold, outside CI, ends as on the drawn column: cell 5 starts
 from 155 mV and is written back to 1.2 V in 848 us, 33 % inside the disarm time (`make erase-write
-VTUN=10.5 CORNER=ss_cold` on commit 5f59db0).
+VTUN=10.5 CORNER=ss_cold` on commit 9f3930c, the same to 0.1 us as on commit 5f59db0).
 
 Eight planted faults are [[fault]] entries, each a patch applied to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| one_compensation_unit | cgbus compensation drawn as one 1.27 pF unit instead of five, in the column's layout script and its schematic | loop_phase_margin (32.1 deg at ss_cold, -20 C) |
+| one_compensation_unit | cgbus compensation drawn as one 1.27 pF unit instead of five, in the column's layout script and its schematic | loop_phase_margin (33.2 deg at ss_cold, -20 C) |
 | comparator_load_link | a load link of the comparator's first_p side drawn to the wrong strip, in the layout script and the schematic, so the comparator trips about 31 mV high | model_stop_error_typ (31.7 mV at tt) |
 | pair_rows_same_side | the comparator pair's second row wired to the wrong drain track | lvs, in signoff/comparator.toml |
 | mtun_well_on_vss | the cell's Mtun well tap drawn onto the vss rail instead of vtun | lvs, in signoff/fgcell.toml |
@@ -295,29 +297,28 @@ Eight planted faults are [[fault]] entries, each a patch applied to a copy:
 
 ![Erase time against vtun](doc/figures/erase_time.png)
 
-`.ci/run` took 22 min 53 s (1373 s) of wall time on 8 cores for that commit, with an empty HOME, the nine
-configurations side by side: alyinject 1322 s, comparator 148 s, macro 94 s, drain_switch 58 s, column
-54 s, fgcell 49 s, ota 45 s, level_shifter 44 s and bias 42 s. Two one-thread jobs outside CI (`make plots`
-and an erase-write) shared the machine for its first 20 minutes. On the drawn column (commit cf079d6, nothing
-else running) it took 15 min 25 s, alyinject 887 s: alyinject's spec check grew from 724 to 1128 s. The
-slowest single simulations are the program and program_fast decks at ss_cold on the flat extraction: run
-again under /usr/bin/time from that CI run's decks, they took 152 and 153 s of user and 2.4 s of system
-CPU, 2.6 of the 4 CPU-minutes budgeted (155 s on the drawn column). The erase-write deck, outside CI, is
-slower: 290 to 366 s of CPU for each whole `signoff sim` with its 10 ns steps through the write on the
-drawn column, and 587 s for the 10.5 V case at ss_cold on the drawn macro, which shared the machine with CI.
+`make signoff` took 46 min 4 s of wall time on 8 cores for commit 9f3930c, the nine configurations side
+by side: alyinject 2764 s, comparator 232 s, macro 162 s, drain_switch 91 s, column 81 s, fgcell 74 s, ota
+68 s, level_shifter 64 s and bias 57 s, with a few single-bench runs sharing the machine. That is over the
+30 minutes that CI aims at. This machine runs the same decks about twice as slowly as the one on which
+`.ci/run` took 22 min 53 s for commit b10850a: the slowest single simulations, the program and program_fast
+decks at ss_cold on the flat extraction, took 314 s of user and 3.4 s of system CPU each when run again
+here under /usr/bin/time from the decks of this run, against 152 and 153 s there, so both are over the
+plan's 4 CPU-minutes here. The cell's last change does not slow them: the program deck at tt of the cell
+before it (commit 2465d9d) and of 9f3930c, run here side by side, took 373.6 and 363.4 s of user CPU. The
+erase-write deck, outside CI, is slower: 879 s of CPU for the 10.5 V case at ss_cold on the drawn macro
+(587 s on the earlier machine, sharing it with CI).
 
 `make plots` makes the program and read-curve plots from fresh tt runs on the drawn macro, the loop-gain
 plot from loop_ac on the extracted column and leaves, the model's stop error and erase time against
 target and vtun from the model bench at every corner, and the layout pictures from the built GDS. The
-plots committed here were made at commit 5f59db0. `make crossings` runs each block's shortest bench, the
+plots committed here were made at commit 9f3930c. `make crossings` runs each block's shortest bench, the
 column's, and the program, erase and powerdown benches at the crossed corners (slow and hot at the low
 supply, fast and hot at the low supply, fast and cold at the high supply, and slow and fast silicon
-against the other resistor and capacitor corner). At commit 32f0d8d, on the drawn column, every run ended
-with its figures and nothing failed: a loop margin of at least 58.3 degrees (slow silicon with low
-resistors and capacitors, -20 C) and column_ac between 33.8 and 34.9 fF. At commit 5f59db0 the program,
-erase and powerdown benches ran again on the drawn macro with no failure: both writes done at every
-crossing with a stop error of at most 0.21 mV, the erase unchanged, and at most 203 nA asleep.
-doc/design_notes.rst has the tables.
+against the other resistor and capacitor corner). At commit 9f3930c every run ended with its figures and
+nothing failed: a loop margin of at least 61.2 degrees over the seven V_cg (slow silicon with low resistors
+and capacitors, -20 C, at 0.86 V), column_ac between 34.0 and 34.9 fF, both writes done at every crossing
+with a stop error of at most 0.21 mV, and at most 203 nA asleep. doc/design_notes.rst has the tables.
 
 ## Pins
 
