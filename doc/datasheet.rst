@@ -70,7 +70,10 @@ Pins
        10.5 V) from the host during an erase
    * - pd
      - digital in
-     - power-down, high in sleep
+     - power-down, high in sleep. It must be high at least once after vdd is
+       up and before the first wake, as the sequencer's reset state makes
+       it, because the bias's start-up is charged only while pd is high and
+       a macro held awake from power-up never starts its bias
    * - sel[7:0]
      - digital in
      - one-hot cell select
@@ -118,8 +121,9 @@ held clear while inj_en is low. Its own pins are:
      - the last write stopped on the comparator
    * - at_target
      - out
-     - the last write stopped within 5 cycles of arm, so the cell was
-       already at or above its target
+     - the last write stopped within 5 cycles of arm, because the cell was
+       at or above its target or because the write started closer than
+       40 mV below it. The cell keeps the level it had
    * - timeout
      - out
      - the last write ran 65535 cycles (6.55 ms) without a stop
@@ -250,12 +254,17 @@ every cell of the column at once and clears every flag.
   S (t_comp + t_stop) in the error model, about 0.13 mV at tt, and more with
   every repeat.
 - Set rewrite only to raise a target on purpose. The new target must lie
-  above the cell's present value. A cell that is already above it trips at
-  once, takes one stop delay's worth of charge (the 0.13 mV above) and
-  reports at_target. To lower a cell, erase the column and write every cell
-  again.
-- at_target means the cell was at or above its target when injection was
-  armed. Its value is whatever it held before, not the new target.
+  at least 40 mV above the cell's present level, as for every write. From a
+  closer start the drain's step to vneg at arm can carry cgbus past the
+  target and trip the comparator at once, and at ss_cold such a write ends
+  with at_target while the cell is still below its new target. A cell that
+  is already above the new target also trips at once, takes one stop
+  delay's worth of charge (the 0.13 mV above) and reports at_target. To
+  lower a cell, erase the column and write every cell again.
+- at_target means that the write stopped within 5 cycles of arm, because
+  the cell was at or above its target or because the write started closer
+  than 40 mV below it. The cell keeps the level it had, not the new
+  target.
 - A timeout means the cell injected for 6.55 ms without reaching its target
   (a target above the ramp's reach, or a fault). The cell's charge has moved
   by an unknown amount, and its written flag is set, so it is refused

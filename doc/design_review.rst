@@ -292,8 +292,14 @@ each case and which run shows it.
        drawn column; the drawn macro's extraction puts 4.1 fF of wire on
        srcbus between the column and the OTA and bias
    * - 27
-     - loop_ac held one stored charge, missing the bottom of a 0.9 V write:
-       50.7 degrees at ss_cold, -20 C, 0.86 V.
+     - loop_ac held one stored charge and missed the bottom of a 0.9 V
+       write, 50.7 degrees at ss_cold, -20 C, 0.86 V.
      - serious
-     - Seven V_cg from 0.86 to 1.2 V; Mcgp's well on cg.
+     - Seven V_cg from 0.86 to 1.2 V, and Mcgp's well on cg.
      - loop_ac, worst 66.6 degrees
+   * - 28
+     - A rewrite allowed just below its target trips at arm and reports
+       at_target while the cell stays low, and pd had no power-up rule.
+     - minor
+     - Rewrites need 40 mV, and at_target and pd's rule are stated.
+     - datasheet's Rules of use and pin tables

@@ -334,7 +334,7 @@ cell for sel. The LEF (`make views`) gives each pin's rectangle.
 | vread | analog in | source of every read pFET (0.55 V) | left | met3 |
 | iout[7:0] | analog out | read currents, drains of the read pFETs | top | met3 |
 | vtun | analog in | tunnelling well of the eight cells: 0 V in use, 10 V (at most 10.5 V) during an erase | right, along the tunnelling well | met4 |
-| pd | digital in | power-down, high in sleep | bottom | met2 |
+| pd | digital in | power-down, high in sleep. It must be high at least once after vdd is up, before the first wake, or the bias never starts | bottom | met2 |
 | sel[7:0] | digital in | one-hot cell select | bottom | met2 |
 | inj_en | digital in | arms injection; low clears the stop latch | bottom | met2 |
 | stopped | digital out | stop latch state, held while inj_en is high. While inj_en is low it follows comp, with a pulse of about 5 ns at wake | bottom | met2 |
