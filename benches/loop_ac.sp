@@ -16,7 +16,7 @@ Rvtun vtun_source vtun 100
 * References and controls: cell 2 selected, drain on vneg. vtarg sits 40 mV
 * over the highest case, so that the comparator is off its trip point in every
 * case, as it is through a write's ramp. At V_cg = vtarg the operating point
-* lands anywhere on the trip and the margin moved by 5 degrees between runs.
+* lands anywhere on the trip, and within 2 mV of it the margin moved by 5 degrees.
 Vtarg vtarg_source 0 1.24
 Rtarg vtarg_source vtarg 1k
 Vpd pd_source 0 0
