@@ -1003,8 +1003,8 @@ drain switch does the same with its four nFETs and three inverter pFETs, and
 its park pFET sits in an n-well of its own on vss. The junctions of the
 isolated p-wells and deep n-wells are kit diodes beside each instance, with
 the drawn area and perimeter (27.7 um2 and 21.3 um of p-well, 53.9 um2 and
-29.6 um of deep n-well in the level shifter, 20.4 um2 and 19.7 um, 68.5 um2
-and 33.2 um in the drain switch).
+29.6 um of deep n-well in the level shifter, 20.4 um2 and 19.7 um, 68.1 um2
+and 33.1 um in the drain switch).
 
 The cell places the switches and select inverter along its bottom edge under
 the buses, Minj and Mread side by side above them, and Mtun at the top edge

@@ -536,7 +536,7 @@ drain_switch_wells in spice/well_junction.spice, placed in spice/alyinject.spice
 and in every bench that places the blocks), with the drawn area and
 perimeter: 27.72 um2 and 21.32 um of isolated p-well and 53.92 um2 and
 29.56 um of deep n-well in the level shifter, 20.44 um2 and 19.68 um and
-68.51 um2 and 33.2 um in the drain switch. The cell's estimated 8 fF of
+68.06 um2 and 33.1 um in the drain switch. The cell's estimated 8 fF of
 n-well capacitance went too, because Magic extracts a well's area
 capacitance and an ideal capacitor fails LVS.
 

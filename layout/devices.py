@@ -117,7 +117,7 @@ class Terminal:
         return Terminal(self.metal, trans * self.box)
 
 
-def mosfet(layout, name, kind, w, l, nf=1):
+def mosfet(layout, name, kind, w, l, nf=1, well_reach=0.68):
     """One MOSFET of nf fingers of width w and length l, all in one cell.
 
     kind is nfet, nfet_lvt or pfet (1.8 V devices), or nfet_g5v0d10v5 or
@@ -125,7 +125,8 @@ def mosfet(layout, name, kind, w, l, nf=1):
     joined by a met1 strap below the diffusion; drains are odd strips, joined
     by a met2 strap across the middle of the device; gates are joined by a
     poly bar above with a met1 strap. Place it turned or mirrored for
-    other orientations.
+    other orientations. A pFET's n-well reaches well_reach past both ends of
+    the diffusion: 0.68 clears the gate head (0.55 past the diffusion) by 0.13.
     Returns the cell and a dict of terminals s, d, g.
     """
     cell = layout.create_cell(name)
@@ -141,7 +142,7 @@ def mosfet(layout, name, kind, w, l, nf=1):
         # Thick-oxide p diffusion needs 0.33 of n-well around it, and hvi over
         # the whole well
         side = 0.33 if thick else 0.18
-        well = box(cell, "nwell", -side, -0.18 - 0.5, width + side, w + 0.18 + 0.5)
+        well = box(cell, "nwell", -side, -well_reach, width + side, w + well_reach)
         if thick:
             box(cell, "hvi", well.left, well.bottom, well.right, well.top)
     elif thick:

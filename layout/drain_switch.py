@@ -18,11 +18,12 @@ DRAIN_X = 0.935
 
 # Outline (um), origin at the substrate ring's outer corner
 DNW_X0 = 1.15         # p tap 0.76 from the ring's thick-oxide n taps
-WELL_BOTTOM = 0.42    # n-well 0.13 above the substrate ring
-P_TOP = WELL_BOTTOM + 2.7   # pFET diffusion top: n-well 0.68 below its gate side
+WELL_BOTTOM = 0.47    # n-well and hvi 0.18 above the substrate ring (hvi to tap)
+P_TOP = 3.12          # pFET diffusion top: their gate heads 0.1 inside the well
 WELL_TO_PARK = 4.55   # n-well to deep n-well, 4.5 at least
 INSIDE = 1.03 + 0.13 + RING  # deep n-well edge to the inner edge of the p ring
 TAP_GAP = 0.37        # n diffusion to p tap
+WELL_REACH = 0.63     # pFET well past its diffusion: the gate head 0.08 inside, hvi 0.18 from the ring
 
 # One column each: drive, park_b and drive_b inverters, then the switch
 NMOS = (("xmbn", 0.42), ("xmkn", 1), ("xmgn", 1), ("xmsw", 1))
@@ -46,8 +47,9 @@ def vwire(cell, metal, x, y0, y1, width=WIRE):
 
 
 def device(top, name, kind, w, x, y, mirror=False):
-    """One-finger thick-oxide device; returns its left x and terminals in top's coordinates."""
-    cell, terminals = mosfet(top.layout(), f"drain_switch_{name}", kind, w, L, 1)
+    """One-finger thick-oxide device; returns its left x and terminals in top's coordinates.
+    A pFET's well and hvi reach WELL_REACH past its diffusion."""
+    cell, terminals = mosfet(top.layout(), f"drain_switch_{name}", kind, w, L, 1, WELL_REACH)
     trans = place(top, cell, x, y, 0, mirror)
     return {key: terminal.transformed(trans).box for key, terminal in terminals.items()}
 
@@ -85,7 +87,7 @@ def draw(layout):
     park_top = snap(dnw_y1 + WELL_TO_PARK + 2 + 0.68)
     park_x = column_x[3]
     tap_x0 = park_x + DEVICE_WIDTH + 0.27
-    park_well = (park_x - 0.33, park_top - 2.68, tap_x0 + RING + 0.33, park_top + 0.68)
+    park_well = (park_x - 0.33, park_top - 2.68, tap_x0 + RING + 0.33, park_top + WELL_REACH)
     box(top, "nwell", *park_well)
     box(top, "hvi", *park_well)
 

@@ -23,5 +23,5 @@ XDdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=53.92 perim=29.56
 
 .subckt drain_switch_wells vdd vss vneg
 XDpw vneg vdd sky130_fd_pr__model__parasitic__diode_pw2dn_noresistor area=20.44 pj=19.68
-XDdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=68.51 perim=33.2
+XDdn vss vdd sky130_fd_pr__model__parasitic__diode_ps2dn area=68.06 perim=33.1
 .ends drain_switch_wells
